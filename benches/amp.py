@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Figures of the amp bench from the waveforms that benches/amp.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+BANDS = (0, 15)
+CONTROLS = ("0.2", "0.6", "1.0")
+WINDOW_S = (45e-9, 60e-9)
+
+# gate, drain, source of each tank device; one unit stands for every unit of its bit
+DEVICES = {
+    "core nmos 1": ("v(tn)", "v(tp)", None),
+    "core nmos 2": ("v(tp)", "v(tn)", None),
+    "core pmos 1": ("v(xvco.xtank.xcore.gp1)", "v(tp)", "v(xvco.vs)"),
+    "core pmos 2": ("v(xvco.xtank.xcore.gp2)", "v(tn)", "v(xvco.vs)"),
+    "varactor 1": ("v(xvco.xtank.xvar.gv1)", "v(vctrl)", "v(vctrl)"),
+    "varactor 2": ("v(xvco.xtank.xvar.gv2)", "v(vctrl)", "v(vctrl)"),
+    "tail": ("v(xvco.xtail.gt)", "v(xvco.vs)", "v(vdd)"),
+    "bank switch bit 0": ("v(xvco.xtank.xbank.g0)", "v(xvco.xtank.xbank.xu0.sa)", "v(xvco.xtank.xbank.xu0.sb)"),
+    "bank switch bit 3": ("v(xvco.xtank.xbank.g3)", "v(xvco.xtank.xbank.xu3a.sa)", "v(xvco.xtank.xbank.xu3a.sb)"),
+}
+NAMES = sorted({name for nodes in DEVICES.values() for name in nodes if name})
+
+
+def stress(columns):
+    """Largest |V_GD| or |V_GS| of any listed device, and which."""
+    def node(name):
+        return columns[name] if name else np.zeros_like(columns["time"])
+
+    found = {}
+    for device, (gate, drain, source) in DEVICES.items():
+        found[device] = max(np.max(np.abs(node(gate) - node(drain))), np.max(np.abs(node(gate) - node(source))))
+    device = max(found, key=found.get)
+    return float(found[device]), device
+
+
+def figures(folder):
+    amplitudes, tail_sd, pmos_sd, stresses = [], [], [], []
+    for band in BANDS:
+        for control in CONTROLS:
+            columns = measure.read_wrdata(Path(folder) / f"amp_{band}_{control}.txt", NAMES)
+            time = columns["time"]
+            inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
+            difference = columns["v(tp)"] - columns["v(tn)"]
+            amplitudes.append(measure.amplitude(time, difference, *WINDOW_S))
+            common = (columns["v(tp)"] + columns["v(tn)"]) / 2
+            tail_sd.append(float(np.mean(columns["v(vdd)"][inside] - columns["v(xvco.vs)"][inside])))
+            pmos_sd.append(float(np.mean(columns["v(xvco.vs)"][inside] - common[inside])))
+            stresses.append(stress(columns))
+    worst_stress = max(stresses)
+    return {
+        "vpk_min": measure.worst(amplitudes, min),
+        "vpk_max": measure.worst(amplitudes, max),
+        "vsd_tail_min": measure.worst(tail_sd, min),
+        "vsd_pmos_min": measure.worst(pmos_sd, min),
+        "stress_v": worst_stress[0],
+    }, worst_stress[1]
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("amp.py: give the run folder, or set SIGNOFF_DIR")
+    values, device = figures(folder)
+    for name, value in values.items():
+        print(f"{name} = {value:.5g}")
+    print(f"* largest stress on the {device}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+amp: tank amplitude, stress and headroom in bands 0 and 15
+* Whole VCO from its operating point with a small kick, at control 0.2, 0.6 and 1.0 V.
+* Each run keeps only its last 20 ns for benches/amp.py.
+
+.include spice/vco_tank.spice
+.include spice/presc.spice
+.include spice/vco.spice
+
+.param band=0 vctrl=0.6
+
+* supply and reference
+vsup SUP 0 {vdd}
+rsup SUP VDD 0.2
+iref IREF 0 50u
+rref IREF 0 1meg
+
+* control and band code, through source and driver impedance
+vctl CTL 0 {vctrl}
+rctl CTL VCTRL 1k
+vb0 BD0 0 {vdd*(band-2*floor(band/2))}
+vb1 BD1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb2 BD2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb3 BD3 0 {vdd*floor(band/8)}
+rb0 BD0 B0 2k
+rb1 BD1 B1 2k
+rb2 BD2 B2 2k
+rb3 BD3 B3 2k
+
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+* logic input pin
+cdiv DIV 0 5f
+
+* start-up kick, about 1 mV across the tank
+ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore.gp1) v(xvco.xtank.xcore.gp2)
++ v(xvco.xtank.xvar.gv1) v(xvco.xtank.xvar.gv2)
++ v(xvco.xtank.xbank.g0) v(xvco.xtank.xbank.g1) v(xvco.xtank.xbank.g2) v(xvco.xtank.xbank.g3)
++ v(xvco.xtank.xbank.xu0.sa) v(xvco.xtank.xbank.xu0.sb) v(xvco.xtank.xbank.xu3a.sa) v(xvco.xtank.xbank.xu3a.sb)
+foreach code 0 15
+  foreach control 0.2 0.6 1.0
+    alterparam band = $code
+    alterparam vctrl = $control
+    reset
+    tran 10p 60n 40n
+    wrdata amp_{$code}_{$control}.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore.gp1) v(xvco.xtank.xcore.gp2) v(xvco.xtank.xvar.gv1) v(xvco.xtank.xvar.gv2) v(xvco.xtank.xbank.g0) v(xvco.xtank.xbank.g3) v(xvco.xtank.xbank.xu0.sa) v(xvco.xtank.xbank.xu0.sb) v(xvco.xtank.xbank.xu3a.sa) v(xvco.xtank.xbank.xu3a.sb)
+  end
+end
+.endc

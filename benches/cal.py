@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""cal bench: calibrate the whole VCO on transistors, then tune the chosen band.
+
+Run by signoff as a command bench. The first run powers the VCO up with
+vco_cal in d_cosim and cal_en raised at power-up, then reads f at 0.6 V once
+done has risen. Short runs from the operating point then tune the chosen band
+across the control range and measure the step to the next band.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "build/rtl/vco_cal_cosim.vvp"
+CONTROLS = (0.2, 0.4, 0.8, 1.0)
+TARGET_HZ = 2.44e9
+CAL_STOP_S = 2.45e-6
+TUNE_STOP_S = 80e-9
+TUNE_WINDOW_S = (50e-9, 80e-9)
+
+UPPER_LEVELS = """.include {root}/spice/vco_tank.spice
+.include {root}/spice/presc.spice
+.include {root}/spice/vco.spice
+"""
+
+SUPPLY = """vsup SUP 0 pwl(0 0 20n {vdd})
+rsup SUP VDD 0.2
+iref IREF 0 pwl(0 0 20n 50u)
+rref IREF 0 1meg
+"""
+
+CAL_DECK = """* cal: power-up calibration at {corner}
+.include {header}
+.include {netlist}
+{levels}
+{supply}
+* control held at mid-range through the loop filter's resistance
+vctl CTL 0 0.6
+rctl CTL VCTRL 1k
+
+* 40 MHz reference, 200 ps edges through 50 Ohm into a logic pin
+vclk CLKS 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
+rclk CLKS CLK 50
+cclk CLK 0 5f
+
+* reset released after the ramp, calibration enabled at power-up
+vrst RST 0 pwl(0 0 25n 0 25.2n {vdd})
+ven EN 0 pwl(0 0 30n 0 30.2n {vdd})
+vman MAN 0 0
+
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+cdiv DIV 0 5f
+
+* logic: bridges with their delays set, since XSPICE's default is 1 ns
+abridge_in [CLK RST EN DIV MAN MAN MAN MAN MAN]
++ [clk_d rst_d en_d div_d man_d bi3_d bi2_d bi1_d bi0_d] threshold
+.model threshold adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p
+acal [clk_d rst_d en_d div_d man_d bi3_d bi2_d bi1_d bi0_d]
++ [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d] calibration
+.model calibration d_cosim simulation="ivlng" sim_args=["./vco_cal_cosim.vvp"] delay=10p
+abridge_out [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d]
++ [BL3 BL2 BL1 BL0 DONE BUSY C7 C6 C5 C4 C3 C2 C1 C0 WINDOW] level
+.model level dac_bridge out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=100p t_fall=100p
+
+* band code through the logic's output resistance
+rb3 BL3 B3 2k
+rb2 BL2 B2 2k
+rb1 BL1 B1 2k
+rb0 BL0 B0 2k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window)
++ v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran 10p {stop}
+wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.endc
+.end
+"""
+
+TUNE_DECK = """* cal: band {band} at control {control} V, {corner}
+.include {header}
+.include {netlist}
+{levels}
+vsup SUP 0 {vdd}
+rsup SUP VDD 0.2
+iref IREF 0 50u
+rref IREF 0 1meg
+vctl CTL 0 {control}
+rctl CTL VCTRL 1k
+{bits}
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+cdiv DIV 0 5f
+ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+tran 10p {stop} 40n
+wrdata {name}.txt v(tp) v(tn)
+.endc
+.end
+"""
+
+CAL_NAMES = ["v(tp)", "v(tn)", "v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)", "v(done)", "v(busy)", "v(window)",
+             "v(c7)", "v(c6)", "v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
+
+
+def run(folder, name, text):
+    """One ngspice run in the bench's folder. Any error fails the bench."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    output = (folder / f"{name}.log").read_text()
+    if done.returncode != 0 or "Error" in output or "Timestep too small" in output:
+        lines = [line for line in output.splitlines() if "rror" in line or "too small" in line]
+        raise RuntimeError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(lines[:3])}")
+
+
+def word(columns, names, index, vdd):
+    """Unsigned value of logic levels at one sample, MSB first."""
+    return sum(int(columns[name][index] > vdd / 2) << position for position, name in enumerate(reversed(names)))
+
+
+def calibration(columns, vdd):
+    """Band, done, count and the count-window check from the calibration run."""
+    time = columns["time"]
+    band_names = ["v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)"]
+    count_names = [f"v(c{bit})" for bit in range(7, -1, -1)]
+    done_edges = measure.crossings(time, columns["v(done)"], vdd / 2)
+    if len(done_edges) == 0:
+        return {"done": 0}
+    settled = time >= done_edges[0] + 20e-9
+    if np.count_nonzero(settled) < 10:
+        raise measure.MeasureError("the calibration run ends too soon after done")
+    last = len(time) - 1
+    bands = {word(columns, band_names, index, vdd) for index in np.nonzero(settled)[0]}
+    band = word(columns, band_names, last, vdd)
+    stable = len(bands) == 1 and columns["v(done)"][last] > vdd / 2 and columns["v(busy)"][last] < vdd / 2
+    difference = columns["v(tp)"] - columns["v(tn)"]
+    opens = measure.crossings(time, columns["v(window)"], vdd / 2, rising=True)
+    closes = measure.crossings(time, columns["v(window)"], vdd / 2, rising=False)
+    if len(opens) == 0 or len(closes) == 0 or closes[-1] < opens[-1]:
+        raise measure.MeasureError("no whole count window in the calibration run")
+    window_hz = measure.frequency(time, difference, opens[-1], closes[-1])
+    count = word(columns, count_names, last, vdd)
+    return {
+        "done": int(stable),
+        "band": band,
+        "count": count,
+        "count_error": measure.count_error(count, window_hz),
+        "f_mid": measure.frequency(time, difference, done_edges[0] + 20e-9, time[-1]),
+    }
+
+
+def bits(band, vdd):
+    lines = []
+    for bit in range(4):
+        level = vdd if band >> bit & 1 else 0
+        lines.append(f"vb{bit} BD{bit} 0 {level}\nrb{bit} BD{bit} B{bit} 2k")
+    return "\n".join(lines)
+
+
+def tune(folder, settings, band, control):
+    name = f"tune_{band}_{control}"
+    run(folder, name, TUNE_DECK.format(band=band, control=control, bits=bits(band, settings["vdd"]), name=name,
+                                       stop=f"{TUNE_STOP_S * 1e9:g}n", **settings))
+    columns = measure.read_wrdata(folder / f"{name}.txt", ["v(tp)", "v(tn)"])
+    return measure.frequency(columns["time"], columns["v(tp)"] - columns["v(tn)"], *TUNE_WINDOW_S)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not COSIM.exists():
+        sys.exit(f"cal.py: {COSIM} is missing: run `make rtl`")
+    link = folder / "vco_cal_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
+    settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "levels": UPPER_LEVELS.format(root=ROOT), "supply": SUPPLY.format(vdd=vdd),
+                "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "half": vdd / 2}
+
+    run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", **settings))
+    result = calibration(measure.read_wrdata(folder / "cal.txt", CAL_NAMES), vdd)
+    print(f"done = {result['done']}")
+    if not result["done"]:
+        return 0
+    band = result["band"]
+    tuning = {0.6: result["f_mid"]}
+    for control in CONTROLS:
+        tuning[control] = tune(folder, settings, band, control)
+    neighbour = band + 1 if band < 15 else band - 1
+    step = abs(tune(folder, settings, neighbour, 0.6) - tune(folder, settings, band, 0.6))
+    edges = measure.band_edges(tuning, step)
+
+    figures = {
+        "band": band,
+        "count": result["count"],
+        "count_error": result["count_error"],
+        "f_mid_ghz": tuning[0.6] / 1e9,
+        "f_err_mhz": abs(tuning[0.6] - TARGET_HZ) / 1e6,
+        "f_lo_ghz": edges["f_lo"] / 1e9,
+        "f_hi_ghz": edges["f_hi"] / 1e9,
+        "f_lo_landed_ghz": edges["f_lo_landed"] / 1e9,
+        "f_hi_landed_ghz": edges["f_hi_landed"] / 1e9,
+        "span_up_mhz": edges["upper_span"] / 1e6,
+        "span_down_mhz": edges["lower_span"] / 1e6,
+        "step_mhz": step / 1e6,
+        "monotonic": edges["monotonic"],
+    }
+    for control in sorted(tuning):
+        figures[f"f_{int(round(control * 10)):02d}_ghz"] = tuning[control] / 1e9
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

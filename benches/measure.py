@@ -1,0 +1,161 @@
+"""Waveform measurements shared by the benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+COUNT_WINDOW_S = 400e-9
+DIVIDE = 8
+LANDING_LOW_HZ = 2.42e9
+LANDING_HIGH_HZ = 2.46e9
+
+
+class MeasureError(ValueError):
+    """A waveform that can't give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} with 'time' and each of names, which must all be in the
+    file's header line.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no waveform file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no samples")
+    header = [name.lower() for name in lines[0].split()]
+    missing = [name for name in names if name.lower() not in header]
+    if header[:1] != ["time"] or missing:
+        raise MeasureError(f"{path}: header {lines[0][:80]!r} lacks time or {', '.join(missing)}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not ngspice wrdata output: {error}") from None
+    if data.shape[1] != len(header) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: wrong column count, a value that is not finite, or time that does not rise")
+    return {name: data[:, header.index(name.lower())] for name in ["time", *names]}
+
+
+def crossings(time, value, level=0.0, rising=True):
+    """Interpolated times where value crosses level in one direction."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start, stop, level=0.0):
+    """Mean frequency over the whole periods that lie between start and stop."""
+    edges = crossings(time, value, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising crossings of {level} between {start:g} and {stop:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def envelope(time, value):
+    """Peak of |value| in each half period, at the time of that peak."""
+    signs = np.sign(value)
+    turns = np.nonzero(np.diff(signs) != 0)[0] + 1
+    bounds = np.concatenate(([0], turns, [len(value)]))
+    times, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if last - first < 2:
+            continue
+        index = first + int(np.argmax(np.abs(value[first:last])))
+        times.append(time[index])
+        peaks.append(abs(value[index]))
+    return np.array(times), np.array(peaks)
+
+
+def amplitude(time, value, start, stop):
+    """Peak differential amplitude: mean of the half-period peaks in the window."""
+    times, peaks = envelope(time, value)
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"fewer than two periods of swing between {start:g} and {stop:g} s")
+    return float(np.mean(peaks[inside][1:-1] if np.count_nonzero(inside) > 4 else peaks[inside]))
+
+
+def settle_time(time, value, kick, steady_share=0.1, steady_tolerance=0.02, least=0.4):
+    """Time from the kick to 90% of the final amplitude, and that final amplitude.
+
+    The final amplitude is the mean envelope over the last tenth of the run. It
+    counts only when that tenth is steady within 2% and at least `least` volts;
+    otherwise the whole run length is returned, so a dying or still-growing tank
+    never passes.
+    """
+    times, peaks = envelope(time, value)
+    end = time[-1]
+    tail = times >= end - steady_share * (end - kick)
+    run_length = end - kick
+    if np.count_nonzero(tail) < 4:
+        return run_length, 0.0
+    final = float(np.mean(peaks[tail]))
+    spread = (peaks[tail].max() - peaks[tail].min()) / final if final > 0 else math.inf
+    if final < least or spread > steady_tolerance:
+        return run_length, final
+    reached = np.nonzero((peaks >= 0.9 * final) & (times > kick))[0]
+    if len(reached) == 0:
+        return run_length, final
+    return float(times[reached[0]] - kick), final
+
+
+def mean_over_cycles(time, current, clock, start, stop, level):
+    """Mean of a current over the whole clock periods between start and stop."""
+    edges = crossings(time, clock, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasureError(f"no whole clock period between {start:g} and {stop:g} s")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    span = edges[-1] - edges[0]
+    return float(np.trapezoid(current[inside], time[inside]) / span)
+
+
+def worst(values, pick):
+    """The worst of several figures: pick is min or max. Nothing or a NaN fails."""
+    values = list(values)
+    if not values or any(not math.isfinite(value) for value in values):
+        raise MeasureError(f"can't pick the worst of {values}")
+    return pick(values)
+
+
+def count_error(count, frequency_hz):
+    """Distance in counts between a window's count and the frequency measured over it."""
+    return abs(count - frequency_hz * COUNT_WINDOW_S / DIVIDE)
+
+
+def band_edges(tuning, step_hz):
+    """Band edges of a calibrated band, at its own landing and at the plan's worst ones.
+
+    tuning maps control volts to frequency in the chosen band, and holds 0.6 V.
+    Calibration can leave f(0.6 V) anywhere from 2.42 GHz to 2.46 GHz plus one
+    step, because a count of 121 or 122 depends on the phase of DIV against the
+    reference. So the upper edge is taken from the lowest landing and the lower
+    edge from the highest, each with this band's own spans.
+    """
+    if 0.6 not in tuning or len(tuning) < 3:
+        raise MeasureError(f"tuning needs 0.6 V and both ends, got {sorted(tuning)}")
+    if step_hz <= 0:
+        raise MeasureError(f"band step must be positive, got {step_hz:g} Hz")
+    volts = sorted(tuning)
+    values = [tuning[volt] for volt in volts]
+    centre = tuning[0.6]
+    upper_span = max(values) - centre
+    lower_span = centre - min(values)
+    return {
+        "f_lo_landed": min(values),
+        "f_hi_landed": max(values),
+        "upper_span": upper_span,
+        "lower_span": lower_span,
+        "f_lo": max(min(values), LANDING_HIGH_HZ + step_hz - lower_span),
+        "f_hi": min(max(values), LANDING_LOW_HZ + upper_span),
+        "monotonic": int(all(later < earlier for earlier, later in zip(values, values[1:]))),
+    }

@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""pnoise bench: Leeson estimate of phase noise at 1 MHz offset.
+
+ngspice has no periodic noise analysis, so this is an estimate. The carrier and
+amplitude come from a transient of the whole VCO in band 8 at 0.6 V. The noise
+factor comes from .noise of the biased core with its tank shorted by a
+noiseless 1 Ohm, against the thermal noise of the coil's parallel loss, and the
+coil's Q stands in for the loaded Q.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cal  # noqa: E402
+import measure  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+OFFSET_HZ = 1e6
+
+TRAN_DECK = """* pnoise: carrier and amplitude, band 8, {corner}
+.include {header}
+.include {netlist}
+{levels}
+vsup SUP 0 {vdd}
+rsup SUP VDD 0.2
+iref IREF 0 50u
+rref IREF 0 1meg
+vctl CTL 0 0.6
+rctl CTL VCTRL 1k
+{bits}
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+cdiv DIV 0 5f
+ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+tran 10p 80n 40n
+wrdata carrier.txt v(tp) v(tn)
+.endc
+.end
+"""
+
+NOISE_DECK = """* pnoise: short-circuit noise of the core, band 8, {corner}
+.include {header}
+.include {netlist}
+{levels}
+vsup VDD 0 {vdd}
+iref IREF 0 50u
+vctl VCTRL 0 0.6
+{bits}
+xtail IREF VS IBN VBP VBV VDD 0 vco_tail
+rbn IBN 0 3k
+xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank
+rshort TP TN 1 noisy=0
+.control
+noise v(tp,tn) vctl dec 10 1k 1g
+setplot noise1
+wrdata core_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+COIL_DECK = """* pnoise: coil admittance at the carrier
+.include {header}
+xcoil TP 0 0 coil
+iin 0 TP dc 0 ac 1
+.control
+ac lin 1 {frequency} {frequency}
+print real(1/v(tp)) imag(1/v(tp))
+.endc
+.end
+"""
+
+
+def spectrum(path):
+    """Frequency and noise density columns of the .noise output."""
+    rows = [line.split() for line in Path(path).read_text().splitlines()[1:] if line.strip()]
+    try:
+        return [(float(row[0]), float(row[1])) for row in rows]
+    except (ValueError, IndexError):
+        raise measure.MeasureError(f"{path} is not a noise spectrum") from None
+
+
+def flicker_corner(points, white):
+    """Lowest frequency above which the noise current is within twice its white level."""
+    for frequency, density in points:
+        if density ** 2 <= 2 * white ** 2:
+            return frequency
+    raise measure.MeasureError("the noise never falls to twice its white level")
+
+
+def leeson(noise_factor, power_w, carrier_hz, quality, corner_hz, offset_hz, temperature_k):
+    """Leeson's formula in dBc/Hz."""
+    thermal = 2 * noise_factor * BOLTZMANN * temperature_k / power_w
+    resonator = 1 + (carrier_hz / (2 * quality * offset_hz)) ** 2
+    return 10 * math.log10(thermal * resonator * (1 + corner_hz / offset_hz))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "levels": cal.UPPER_LEVELS.format(root=cal.ROOT), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
+                "bits": cal.bits(8, vdd), "vdd": vdd}
+
+    cal.run(folder, "carrier", TRAN_DECK.format(**settings))
+    columns = measure.read_wrdata(folder / "carrier.txt", ["v(tp)", "v(tn)"])
+    difference = columns["v(tp)"] - columns["v(tn)"]
+    carrier = measure.frequency(columns["time"], difference, 50e-9, 80e-9)
+    amplitude = measure.amplitude(columns["time"], difference, 50e-9, 80e-9)
+
+    cal.run(folder, "coil", COIL_DECK.format(frequency=carrier, **settings))
+    found = re.findall(r"(?m)^(real|imag)\S*\s*=\s*(\S+)", (folder / "coil.log").read_text())
+    admittance = {kind: float(value) for kind, value in found}
+    if set(admittance) != {"real", "imag"} or admittance["real"] <= 0:
+        raise measure.MeasureError("the coil's admittance was not printed")
+    # single-ended to ground with the other end grounded: twice the differential values
+    loss_ohm = 2 / admittance["real"]
+    quality = -admittance["imag"] / admittance["real"]
+
+    cal.run(folder, "noise", NOISE_DECK.format(**settings))
+    points = spectrum(folder / "core_noise.txt")
+    white = min(density for frequency, density in points if frequency >= 10e6)
+    core = min(points, key=lambda point: abs(math.log(point[0] / 100e6)))[1]
+    tank = math.sqrt(4 * BOLTZMANN * temperature_k / loss_ohm)
+    noise_factor = 1 + core ** 2 / tank ** 2
+    corner = flicker_corner(points, white)
+    power = amplitude ** 2 / (2 * loss_ohm)
+
+    figures = {
+        "l1m_dbc": leeson(noise_factor, power, carrier, quality, corner, OFFSET_HZ, temperature_k),
+        "noise_factor": noise_factor,
+        "flicker_corner_khz": corner / 1e3,
+        "coil_q": quality,
+        "carrier_ghz": carrier / 1e9,
+        "vpk": amplitude,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

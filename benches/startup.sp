@@ -1,0 +1,36 @@
+startup: growth from a 1 mV differential kick, lowest band
+* Band 15 at control 0.6 V, from the operating point. benches/startup.py finds
+* the time to 90% of the final amplitude.
+
+.include spice/vco_tank.spice
+.include spice/presc.spice
+.include spice/vco.spice
+
+* supply and reference
+vsup SUP 0 {vdd}
+rsup SUP VDD 0.2
+iref IREF 0 50u
+rref IREF 0 1meg
+
+* control and band 15
+vctl CTL 0 0.6
+rctl CTL VCTRL 1k
+vb B 0 {vdd}
+rb0 B B0 2k
+rb1 B B1 2k
+rb2 B B2 2k
+rb3 B B3 2k
+
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+cdiv DIV 0 5f
+
+* kick: 20 uA for 80 ps, 1.6 fC into about 1.4 pF
+ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+tran 10p 200n
+wrdata startup.txt v(tp) v(tn)
+.endc

@@ -1,0 +1,34 @@
+supply: core and prescaler supply current
+* Whole VCO in band 8 at control 0.6 V. The mean is taken over whole DIV
+* periods, once the dividers have started after the supply ramp.
+
+.include spice/vco_tank.spice
+.include spice/presc.spice
+.include spice/vco.spice
+
+* supply, ramped, and reference
+vsup SUP 0 pwl(0 0 20n {vdd})
+rsup SUP VDD 0.2
+iref IREF 0 50u
+rref IREF 0 1meg
+
+* control and band 8, the code logic drives from the same supply
+vctl CTL 0 0.6
+rctl CTL VCTRL 1k
+vlo LO 0 0
+rb0 LO B0 2k
+rb1 LO B1 2k
+rb2 LO B2 2k
+rb3 SUP B3 2k
+
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+cdiv DIV 0 5f
+
+* start-up kick
+ikick TP TN pulse(0 20u 25n 20p 20p 60p 1)
+
+.tran 10p 300n
+.meas tran t_first when v(div)='vdd/2' rise=1 td=150n
+.meas tran t_last when v(div)='vdd/2' rise=31 td=150n
+.meas tran i_mean avg i(vsup) from=t_first to=t_last
+.meas tran i_ma param='-1000*i_mean'

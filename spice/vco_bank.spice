@@ -1,0 +1,76 @@
+* vco_bank: 4-bit binary switched MIM bank
+
+* one unit pair: 33 fF differential when on
+.subckt vco_bank_unit TP TN G OFF VSS
+* 65 fF, so a unit pair is 33 fF: 25 MHz steps near 2.44 GHz
+xca TP SA cap_cmim w=6.6u l=6.6u
+xcb TN SB cap_cmim w=6.6u l=6.6u
+
+* switch, 10 um: about 50 Ohm on, unit Q above 30 at 2.44 GHz
+xms SA G SB VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+
+* switch-node bias
+* 100 kOhm keeps an off unit's loss below 3% of the tank's
+xra SA OFF VSS rppd w=0.5u l=192u
+xrb SB OFF VSS rppd w=0.5u l=192u
+
+* wire load, estimated until drawn
+xwa SA VSS cparasitic c=2f
+xwb SB VSS cparasitic c=2f
+.ends vco_bank_unit
+
+* one bit's drivers
+* G follows B. OFF is 0 when the bit is on and VMID when it is off, so an off
+* switch sees at most VMID plus the coupled swing across gate and drain.
+.subckt vco_bank_driver B G OFF VMID VDD VSS
+xn1 BB B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 BB B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* up to 8 switch gates (110 fF): 2 ns edges are plenty
+xn2 G BB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp2 G BB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias inverter on the mid-rail, well at VMID; it only charges the pull resistors
+xn3 OFF G VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends vco_bank_driver
+
+.subckt vco_bank TP TN B0 B1 B2 B3 VDD VSS
+
+* fixed part
+* sets code 0 at 2.64 GHz with the coil's 3.5 nH
+xcfix TP TN cap_cmim w=12.9u l=12.9u
+
+* mid-rail for off switch nodes
+* 2 x 100 kOhm, 6 uA
+xrm1 VDD VMID VSS rppd w=0.5u l=192u
+xrm2 VMID VSS VSS rppd w=0.5u l=192u
+xcm VMID VSS cap_cmim w=20u l=20u
+
+* drivers
+xd0 B0 G0 OFF0 VMID VDD VSS vco_bank_driver
+xd1 B1 G1 OFF1 VMID VDD VSS vco_bank_driver
+xd2 B2 G2 OFF2 VMID VDD VSS vco_bank_driver
+xd3 B3 G3 OFF3 VMID VDD VSS vco_bank_driver
+
+* bit 0: 1 unit pair
+xu0 TP TN G0 OFF0 VSS vco_bank_unit
+
+* bit 1: 2 unit pairs
+xu1a TP TN G1 OFF1 VSS vco_bank_unit
+xu1b TP TN G1 OFF1 VSS vco_bank_unit
+
+* bit 2: 4 unit pairs
+xu2a TP TN G2 OFF2 VSS vco_bank_unit
+xu2b TP TN G2 OFF2 VSS vco_bank_unit
+xu2c TP TN G2 OFF2 VSS vco_bank_unit
+xu2d TP TN G2 OFF2 VSS vco_bank_unit
+
+* bit 3: 8 unit pairs
+xu3a TP TN G3 OFF3 VSS vco_bank_unit
+xu3b TP TN G3 OFF3 VSS vco_bank_unit
+xu3c TP TN G3 OFF3 VSS vco_bank_unit
+xu3d TP TN G3 OFF3 VSS vco_bank_unit
+xu3e TP TN G3 OFF3 VSS vco_bank_unit
+xu3f TP TN G3 OFF3 VSS vco_bank_unit
+xu3g TP TN G3 OFF3 VSS vco_bank_unit
+xu3h TP TN G3 OFF3 VSS vco_bank_unit
+.ends vco_bank

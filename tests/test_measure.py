@@ -1,0 +1,143 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def sine(frequency_hz, amplitude_v, stop_s, step_s=2e-12, phase=0.0):
+    time = np.arange(0, stop_s, step_s)
+    return time, amplitude_v * np.sin(2 * np.pi * frequency_hz * time + phase)
+
+
+def test_frequency_of_known_sine():
+    time, value = sine(2.44e9, 0.7, 40e-9)
+    assert measure.frequency(time, value, 5e-9, 40e-9) == pytest.approx(2.44e9, rel=1e-4)
+
+
+def test_rising_and_falling_edges_differ_by_half_a_period():
+    time, value = sine(1e9, 1.0, 5e-9, step_s=1e-12, phase=-np.pi / 2)
+    rising = measure.crossings(time, value, rising=True)
+    falling = measure.crossings(time, value, rising=False)
+    assert rising[0] == pytest.approx(0.25e-9, abs=2e-12)
+    assert falling[0] == pytest.approx(0.75e-9, abs=2e-12)
+
+
+def test_amplitude_is_peak_not_peak_to_peak():
+    time, value = sine(2.4e9, 0.7, 20e-9)
+    assert measure.amplitude(time, value, 2e-9, 20e-9) == pytest.approx(0.7, rel=2e-3)
+
+
+def test_settle_time_of_growing_envelope():
+    tau, kick = 5e-9, 10e-9
+    time = np.arange(0, 200e-9, 2e-12)
+    grow = np.where(time > kick, 1 - np.exp(-(time - kick) / tau), 0.0)
+    value = 0.8 * grow * np.sin(2 * np.pi * 2.3e9 * time)
+    t90, final = measure.settle_time(time, value, kick)
+    assert final == pytest.approx(0.8, rel=0.01)
+    assert t90 == pytest.approx(tau * math.log(10), rel=0.05)
+
+
+def test_settle_time_of_decaying_tank_is_the_run_length():
+    kick = 10e-9
+    time = np.arange(0, 200e-9, 2e-12)
+    value = np.where(time > kick, 1e-3 * np.exp(-(time - kick) / 8.7e-9), 0.0) * np.sin(2 * np.pi * 2.3e9 * time)
+    t90, _ = measure.settle_time(time, value, kick)
+    assert t90 == pytest.approx(190e-9, rel=1e-3)
+
+
+def test_settle_time_of_steady_but_small_swing_is_the_run_length():
+    time, value = sine(2.3e9, 0.3, 200e-9)
+    t90, final = measure.settle_time(time, value, 10e-9)
+    assert final == pytest.approx(0.3, rel=0.01)
+    assert t90 == pytest.approx(190e-9, rel=1e-3)
+
+
+def test_mean_current_over_whole_cycles():
+    time = np.arange(0, 100e-9, 1e-12)
+    clock = np.sin(2 * np.pi * 0.3e9 * time)
+    current = -2e-3 + 1e-3 * np.sin(2 * np.pi * 0.3e9 * time)
+    mean = measure.mean_over_cycles(time, current, clock, 10e-9, 90e-9, 0.0)
+    assert mean == pytest.approx(-2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [[0.5, 0.7], [0.7, 0.5]])
+def test_worst_in_both_orders(values):
+    assert measure.worst(values, min) == 0.5
+    assert measure.worst(values, max) == 0.7
+
+
+def test_worst_refuses_missing_values():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], min)
+    with pytest.raises(measure.MeasureError):
+        measure.worst([0.5, float("nan")], min)
+
+
+def test_count_error():
+    assert measure.count_error(122, 2.44e9) == pytest.approx(0.0)
+    assert measure.count_error(121, 2.44e9) == pytest.approx(1.0)
+    assert measure.count_error(61, 2.44e9) == pytest.approx(61.0)
+
+
+def test_band_edges_take_the_worst_landing():
+    tuning = {0.2: 2.52e9, 0.6: 2.45e9, 1.0: 2.33e9}
+    edges = measure.band_edges(tuning, 25e6)
+    assert edges["upper_span"] == pytest.approx(70e6)
+    assert edges["lower_span"] == pytest.approx(120e6)
+    assert edges["f_hi"] == pytest.approx(2.49e9)
+    assert edges["f_lo"] == pytest.approx(2.365e9)
+    assert edges["monotonic"] == 1
+
+
+def test_band_edges_narrow_band_fails_the_high_edge():
+    # Tunes +45 MHz above 0.6 V: lands at 2.453 GHz but the worst landing reaches only 2.465 GHz.
+    tuning = {0.2: 2.498e9, 0.6: 2.453e9, 1.0: 2.353e9}
+    edges = measure.band_edges(tuning, 28e6)
+    assert edges["f_hi_landed"] == pytest.approx(2.498e9)
+    assert edges["f_hi"] == pytest.approx(2.465e9)
+
+
+def test_band_edges_flag_a_fold():
+    tuning = {0.2: 2.45e9, 0.4: 2.46e9, 0.6: 2.44e9, 1.0: 2.30e9}
+    assert measure.band_edges(tuning, 25e6)["monotonic"] == 0
+
+
+def test_band_edges_refuse_incomplete_tuning():
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges({0.2: 2.5e9, 1.0: 2.3e9}, 25e6)
+    with pytest.raises(measure.MeasureError):
+        measure.band_edges({0.2: 2.5e9, 0.6: 2.4e9, 1.0: 2.3e9}, -1.0)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    columns = measure.read_wrdata(path, ["v(b)", "v(a)"])
+    assert list(columns["v(b)"]) == [2, 4, 6]
+    assert list(columns["v(a)"]) == [1, 3, 5]
+
+
+def test_read_wrdata_refuses_garbled_and_missing(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\nthis is not a number\n2e-9 5 6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(a)"])
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(c)"])
+    path.write_text("time v(a) v(b)\n0 1 2\n0 3 4\n2e-9 5 6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(a)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_frequency_refuses_a_flat_signal():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, np.zeros_like(time), 0, 10e-9)
