@@ -22,6 +22,7 @@ COSIM = ROOT / "build/rtl/vco_cal_cosim.vvp"
 CONTROLS = (0.2, 0.4, 0.8, 1.0)
 TARGET_HZ = 2.44e9
 CAL_STOP_S = 2.45e-6
+CAL_SAVE_S = 1.7e-6
 TUNE_STOP_S = 80e-9
 TUNE_WINDOW_S = (50e-9, 80e-9)
 
@@ -80,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window)
 + v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 10p {stop}
+tran 10p {stop} {save}
 wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end
@@ -190,7 +191,7 @@ def main():
                 "levels": UPPER_LEVELS.format(root=ROOT), "supply": SUPPLY.format(vdd=vdd),
                 "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "half": vdd / 2}
 
-    run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", **settings))
+    run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n", **settings))
     result = calibration(measure.read_wrdata(folder / "cal.txt", CAL_NAMES), vdd)
     print(f"done = {result['done']}")
     if not result["done"]:
@@ -215,6 +216,7 @@ def main():
         "f_hi_landed_ghz": edges["f_hi_landed"] / 1e9,
         "span_up_mhz": edges["upper_span"] / 1e6,
         "span_down_mhz": edges["lower_span"] / 1e6,
+        "span_down_net_mhz": (edges["lower_span"] - step) / 1e6,
         "step_mhz": step / 1e6,
         "monotonic": edges["monotonic"],
     }

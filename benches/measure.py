@@ -19,7 +19,7 @@ def read_wrdata(path, names):
     """Columns of an ngspice wrdata file, written with wr_singlescale and wr_vecnames.
 
     Returns {name: array} with 'time' and each of names, which must all be in the
-    file's header line.
+    file's header line. Where a time point repeats, its last sample is kept.
     """
     path = Path(path)
     if not path.exists():
@@ -35,9 +35,11 @@ def read_wrdata(path, names):
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path} is not ngspice wrdata output: {error}") from None
-    if data.shape[1] != len(header) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: wrong column count, a value that is not finite, or time that does not rise")
-    return {name: data[:, header.index(name.lower())] for name in ["time", *names]}
+    if data.shape[1] != len(header) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: wrong column count, a value that is not finite, or time that runs back")
+    # XSPICE events repeat a time point; the last sample at each time stands
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    return {name: data[keep, header.index(name.lower())] for name in ["time", *names]}
 
 
 def crossings(time, value, level=0.0, rising=True):

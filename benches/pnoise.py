@@ -4,8 +4,9 @@
 ngspice has no periodic noise analysis, so this is an estimate. The carrier and
 amplitude come from a transient of the whole VCO in band 8 at 0.6 V. The noise
 factor comes from .noise of the biased core with its tank shorted by a
-noiseless 1 Ohm, against the thermal noise of the coil's parallel loss, and the
-coil's Q stands in for the loaded Q.
+noiseless 1 Ohm, taken at the carrier, against the thermal noise of the coil's
+parallel loss. The 1/f corner is where the 1/f line through the lowest
+frequency meets that level, and the coil's Q stands in for the loaded Q.
 """
 
 import math
@@ -51,14 +52,14 @@ NOISE_DECK = """* pnoise: short-circuit noise of the core, band 8, {corner}
 {levels}
 vsup VDD 0 {vdd}
 iref IREF 0 50u
-vctl VCTRL 0 0.6
+vctl VCTRL 0 dc 0.6 ac 1
 {bits}
 xtail IREF VS IBN VBP VBV VDD 0 vco_tail
 rbn IBN 0 3k
 xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank
 rshort TP TN 1 noisy=0
 .control
-noise v(tp,tn) vctl dec 10 1k 1g
+noise v(tp,tn) vctl dec 10 1k 3g
 setplot noise1
 wrdata core_noise.txt onoise_spectrum
 .endc
@@ -67,11 +68,11 @@ wrdata core_noise.txt onoise_spectrum
 
 COIL_DECK = """* pnoise: coil admittance at the carrier
 .include {header}
-xcoil TP 0 0 coil
-iin 0 TP dc 0 ac 1
+xcoil TP TN 0 coil
+iin TN TP dc 0 ac 1
 .control
 ac lin 1 {frequency} {frequency}
-print real(1/v(tp)) imag(1/v(tp))
+print real(1/(v(tp)-v(tn))) imag(1/(v(tp)-v(tn)))
 .endc
 .end
 """
@@ -87,11 +88,11 @@ def spectrum(path):
 
 
 def flicker_corner(points, white):
-    """Lowest frequency above which the noise current is within twice its white level."""
-    for frequency, density in points:
-        if density ** 2 <= 2 * white ** 2:
-            return frequency
-    raise measure.MeasureError("the noise never falls to twice its white level")
+    """Where the 1/f line through the lowest point meets the white level."""
+    frequency, density = points[0]
+    if white <= 0 or density < white:
+        raise measure.MeasureError(f"no 1/f noise above the white level {white:g} at {frequency:g} Hz")
+    return frequency * (density / white) ** 2
 
 
 def leeson(noise_factor, power_w, carrier_hz, quality, corner_hz, offset_hz, temperature_k):
@@ -120,16 +121,14 @@ def main():
     admittance = {kind: float(value) for kind, value in found}
     if set(admittance) != {"real", "imag"} or admittance["real"] <= 0:
         raise measure.MeasureError("the coil's admittance was not printed")
-    # single-ended to ground with the other end grounded: twice the differential values
-    loss_ohm = 2 / admittance["real"]
+    loss_ohm = 1 / admittance["real"]
     quality = -admittance["imag"] / admittance["real"]
 
     cal.run(folder, "noise", NOISE_DECK.format(**settings))
     points = spectrum(folder / "core_noise.txt")
-    white = min(density for frequency, density in points if frequency >= 10e6)
-    core = min(points, key=lambda point: abs(math.log(point[0] / 100e6)))[1]
+    white = min(points, key=lambda point: abs(math.log(point[0] / carrier)))[1]
     tank = math.sqrt(4 * BOLTZMANN * temperature_k / loss_ohm)
-    noise_factor = 1 + core ** 2 / tank ** 2
+    noise_factor = 1 + white ** 2 / tank ** 2
     corner = flicker_corner(points, white)
     power = amplitude ** 2 / (2 * loss_ohm)
 

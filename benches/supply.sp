@@ -27,8 +27,12 @@ cdiv DIV 0 5f
 * start-up kick
 ikick TP TN pulse(0 20u 25n 20p 20p 60p 1)
 
-.tran 10p 300n
-.meas tran t_first when v(div)='vdd/2' rise=1 td=150n
-.meas tran t_last when v(div)='vdd/2' rise=31 td=150n
-.meas tran i_mean avg i(vsup) from=t_first to=t_last
-.meas tran i_ma param='-1000*i_mean'
+.control
+save i(vsup) v(div)
+tran 10p 300n
+meas tran t_first when v(div)=0.6 rise=1 td=150n
+meas tran t_last when v(div)=0.6 rise=31 td=150n
+meas tran i_mean avg i(vsup) from=$&t_first to=$&t_last
+let i_ma = -1000 * i_mean
+print i_ma
+.endc

@@ -122,6 +122,14 @@ def test_read_wrdata(tmp_path):
     assert list(columns["v(a)"]) == [1, 3, 5]
 
 
+def test_read_wrdata_keeps_the_last_sample_of_a_repeated_time(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    columns = measure.read_wrdata(path, ["v(a)"])
+    assert list(columns["time"]) == [0, 1e-9, 2e-9]
+    assert list(columns["v(a)"]) == [1, 3, 4]
+
+
 def test_read_wrdata_refuses_garbled_and_missing(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("time v(a) v(b)\n0 1 2\nthis is not a number\n2e-9 5 6\n")
@@ -130,7 +138,7 @@ def test_read_wrdata_refuses_garbled_and_missing(tmp_path):
     path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["v(c)"])
-    path.write_text("time v(a) v(b)\n0 1 2\n0 3 4\n2e-9 5 6\n")
+    path.write_text("time v(a) v(b)\n0 1 2\n3e-9 3 4\n2e-9 5 6\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["v(a)"])
     with pytest.raises(measure.MeasureError):
