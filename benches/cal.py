@@ -23,8 +23,8 @@ CONTROLS = (0.2, 0.4, 0.8, 1.0)
 TARGET_HZ = 2.44e9
 CAL_STOP_S = 2.45e-6
 CAL_SAVE_S = 1.7e-6
-TUNE_STOP_S = 80e-9
-TUNE_WINDOW_S = (50e-9, 80e-9)
+TUNE_STOP_S = 300e-9
+TUNE_WINDOW_S = (260e-9, 300e-9)
 
 UPPER_LEVELS = """.include {root}/spice/vco_tank.spice
 .include {root}/spice/presc.spice
@@ -87,6 +87,9 @@ wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window)
 .end
 """
 
+# The tank's common mode drops about 0.1 V as it starts, and the varactor
+# gates and VBV take some 300 ns to recover from it, so the tuning runs are
+# read only after that.
 TUNE_DECK = """* cal: band {band} at control {control} V, {corner}
 .include {header}
 .include {netlist}
@@ -106,7 +109,7 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 10p {stop} 40n
+tran 10p {stop} 250n
 wrdata {name}.txt v(tp) v(tn)
 .endc
 .end
@@ -171,12 +174,17 @@ def bits(band, vdd):
     return "\n".join(lines)
 
 
-def tune(folder, settings, band, control):
+def tune_run(folder, settings, band, control):
+    """Differential tank voltage of one band at one control voltage, once settled."""
     name = f"tune_{band}_{control}"
     run(folder, name, TUNE_DECK.format(band=band, control=control, bits=bits(band, settings["vdd"]), name=name,
                                        stop=f"{TUNE_STOP_S * 1e9:g}n", **settings))
     columns = measure.read_wrdata(folder / f"{name}.txt", ["v(tp)", "v(tn)"])
-    return measure.frequency(columns["time"], columns["v(tp)"] - columns["v(tn)"], *TUNE_WINDOW_S)
+    return columns["time"], columns["v(tp)"] - columns["v(tn)"]
+
+
+def tune(folder, settings, band, control):
+    return measure.frequency(*tune_run(folder, settings, band, control), *TUNE_WINDOW_S)
 
 
 def main():

@@ -63,10 +63,13 @@ def frequency(time, value, start, stop, level=0.0):
 
 
 def envelope(time, value):
-    """Peak of |value| in each half period, at the time of that peak."""
+    """Peak of |value| in each whole half period, at the time of that peak.
+
+    The pieces before the first and after the last zero crossing are cut off by
+    the run and left out.
+    """
     signs = np.sign(value)
-    turns = np.nonzero(np.diff(signs) != 0)[0] + 1
-    bounds = np.concatenate(([0], turns, [len(value)]))
+    bounds = np.nonzero(np.diff(signs) != 0)[0] + 1
     times, peaks = [], []
     for first, last in zip(bounds[:-1], bounds[1:]):
         if last - first < 2:

@@ -21,32 +21,9 @@ import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
+BAND = 8
 
-TRAN_DECK = """* pnoise: carrier and amplitude, band 8, {corner}
-.include {header}
-.include {netlist}
-{levels}
-vsup SUP 0 {vdd}
-rsup SUP VDD 0.2
-iref IREF 0 50u
-rref IREF 0 1meg
-vctl CTL 0 0.6
-rctl CTL VCTRL 1k
-{bits}
-xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
-cdiv DIV 0 5f
-ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
-.control
-set wr_singlescale
-set wr_vecnames
-save v(tp) v(tn)
-tran 10p 80n 40n
-wrdata carrier.txt v(tp) v(tn)
-.endc
-.end
-"""
-
-NOISE_DECK = """* pnoise: short-circuit noise of the core, band 8, {corner}
+NOISE_DECK = """* pnoise: short-circuit noise of the core, {corner}
 .include {header}
 .include {netlist}
 {levels}
@@ -108,13 +85,11 @@ def main():
     temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                 "levels": cal.UPPER_LEVELS.format(root=cal.ROOT), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
-                "bits": cal.bits(8, vdd), "vdd": vdd}
+                "vdd": vdd}
 
-    cal.run(folder, "carrier", TRAN_DECK.format(**settings))
-    columns = measure.read_wrdata(folder / "carrier.txt", ["v(tp)", "v(tn)"])
-    difference = columns["v(tp)"] - columns["v(tn)"]
-    carrier = measure.frequency(columns["time"], difference, 50e-9, 80e-9)
-    amplitude = measure.amplitude(columns["time"], difference, 50e-9, 80e-9)
+    time, difference = cal.tune_run(folder, settings, BAND, 0.6)
+    carrier = measure.frequency(time, difference, *cal.TUNE_WINDOW_S)
+    amplitude = measure.amplitude(time, difference, *cal.TUNE_WINDOW_S)
 
     cal.run(folder, "coil", COIL_DECK.format(frequency=carrier, **settings))
     found = re.findall(r"(?m)^(real|imag)\S*\s*=\s*(\S+)", (folder / "coil.log").read_text())
@@ -124,7 +99,7 @@ def main():
     loss_ohm = 1 / admittance["real"]
     quality = -admittance["imag"] / admittance["real"]
 
-    cal.run(folder, "noise", NOISE_DECK.format(**settings))
+    cal.run(folder, "noise", NOISE_DECK.format(bits=cal.bits(BAND, vdd), **settings))
     points = spectrum(folder / "core_noise.txt")
     white = min(points, key=lambda point: abs(math.log(point[0] / carrier)))[1]
     tank = math.sqrt(4 * BOLTZMANN * temperature_k / loss_ohm)

@@ -23,10 +23,11 @@ xmp VBP GT VDD VDD sg13_lv_pmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=1
 xrp VBP VSS VSS rppd w=0.5u l=19u
 xcp VBP VSS cap_cmim w=20u l=20u
 
-* VBV: 20 uA into 10 kOhm, 0.2 V
-* puts the varactor's C-V step near VCTRL 0.6 V
-xmv VBV GT VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrv VBV VSS VSS rppd w=0.5u l=19u
+* VBV: 100 uA into 2 kOhm, 0.2 V
+* puts the varactor's C-V step near VCTRL 0.6 V. The varactor coupling caps
+* load this node with 12.6 pF of common mode, so it is kept stiff.
+xmv VBV GT VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xrv VBV VSS VSS rppd w=0.5u l=3.8u
 xcv VBV VSS cap_cmim w=20u l=20u
 
 * wire load, estimated until drawn

@@ -14,9 +14,10 @@ xcv1 GV1 TP cap_cmim w=65u l=65u
 xcv2 GV2 TN cap_cmim w=65u l=65u
 
 * gate bias at VBV
-* 20 kOhm against 6.3 pF: corner 1.3 MHz, far below the carrier
-xrv1 GV1 VBV VBV rppd w=0.5u l=38u
-xrv2 GV2 VBV VBV rppd w=0.5u l=38u
+* 5 kOhm: 3% of the tank loss. Larger values leave the gates 150 ns to follow
+* the tank's common-mode step at start-up or a band change.
+xrv1 GV1 VBV VBV rppd w=0.5u l=9.5u
+xrv2 GV2 VBV VBV rppd w=0.5u l=9.5u
 
 * wire load, estimated until drawn
 * bottom plate of each coupling cap, about 0.02 fF/um2 to substrate.

@@ -42,6 +42,13 @@ def test_settle_time_of_growing_envelope():
     assert t90 == pytest.approx(tau * math.log(10), rel=0.05)
 
 
+def test_settle_time_ignores_a_half_period_cut_by_the_end_of_the_run():
+    time, value = sine(2.3e9, 0.6, 200.1e-9)
+    t90, final = measure.settle_time(time, value, 1e-9)
+    assert final == pytest.approx(0.6, rel=1e-3)
+    assert t90 < 1e-9
+
+
 def test_settle_time_of_decaying_tank_is_the_run_length():
     kick = 10e-9
     time = np.arange(0, 200e-9, 2e-12)

@@ -1,12 +1,15 @@
-Varactor gate bias settles slowly after a control step
-=======================================================
+Varactor bias settles slowly after start-up
+===========================================
 
-The varactor gates sit at VBV through 20 kOhm against 6.3 pF of coupling, so a
-step on VCTRL is shared onto the gate and relaxes with a time constant of about
-140 ns. A bench that steps VCTRL within one run would need close to a
-microsecond to settle each point.
+In band 9 at 0.6 V (schematic, tt) a run from the operating point read
+2.396 GHz at 50 to 80 ns, against 2.445 GHz in the calibration run at 2.2 us.
+As the tank starts, its common mode falls by about 0.11 V. The 6.3 pF
+varactor coupling caps carry that step onto both gates and onto VBV, which was
+a 10 kOhm node, and the gates were biased through 20 kOhm. The recovery took
+several hundred nanoseconds, with the varactors more inverted meanwhile.
 
-Fix: the cal bench reads f(0.6 V) in the calibration run itself and takes the
-other control voltages in short runs of the chosen band from the operating
-point, where the gate bias starts settled. A smaller resistor would speed this
-up but loads the tank, so the 20 kOhm stays.
+Fix: VBV is made from 100 uA into 2 kOhm and the gate resistors are 5 kOhm,
+which costs about 3% of the tank loss. The recovery is now some 80 ns, and the
+cal bench reads its tuning runs at 260 to 300 ns. The calibration itself
+settles each trial band for one reference cycle, where the common-mode change
+between bands is small.
