@@ -23,9 +23,11 @@ xwb SB VSS cparasitic c=2f
 * G follows B. OFF is 0 when the bit is on and VMID when it is off, so an off
 * switch sees at most VMID plus the coupled swing across gate and drain.
 .subckt vco_bank_driver B G OFF VMID VDD VSS
+* x2 of delay_tt: 21 ps and 14 ps edges into 2 fF
 xn1 BB B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp1 BB B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* up to 8 switch gates (110 fF): 2 ns edges are plenty
+* x2 into up to 8 switch gates (110 fF): about 0.3 ns edges by the 2.3 ps/fF
+* slope of delay_tt, against a 25 ns settle
 xn2 G BB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp2 G BB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bias inverter on the mid-rail, well at VMID; it only charges the pull resistors
