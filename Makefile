@@ -31,7 +31,7 @@ test: rtl
 
 # calibrate at typical and print the band and frequencies
 cal: rtl
-	signoff sim signoff/vco.toml cal --corner $(CORNER)
+	signoff sim signoff/vco.toml cal --corner $(CORNER) --samples 0
 
 signoff: rtl
 	signoff run signoff/vco.toml

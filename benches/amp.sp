@@ -1,6 +1,4 @@
 amp: tank amplitude, stress and headroom in bands 0 and 15
-* Whole VCO from its operating point with a small kick, at control 0.2, 0.6 and 1.0 V.
-* Each run keeps only its last 20 ns for benches/amp.py.
 
 .include spice/vco_tank.spice
 .include spice/presc.spice

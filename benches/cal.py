@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""cal bench: calibrate the whole VCO on transistors, then tune the chosen band.
-
-Run by signoff as a command bench. The first run powers the VCO up with
-vco_cal in d_cosim and cal_en raised at power-up, then reads f at 0.6 V once
-done has risen. Short runs from the operating point then tune the chosen band
-across the control range and measure the step to the next band.
-"""
+"""cal bench: calibrate the whole VCO on transistors, then tune the chosen band."""
 
 import os
 import subprocess
@@ -199,11 +193,13 @@ def main():
                 "levels": UPPER_LEVELS.format(root=ROOT), "supply": SUPPLY.format(vdd=vdd),
                 "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "half": vdd / 2}
 
+    # power-up with cal_en raised, f(0.6 V) read once done has risen
     run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n", **settings))
     result = calibration(measure.read_wrdata(folder / "cal.txt", CAL_NAMES), vdd)
     print(f"done = {result['done']}")
     if not result["done"]:
         return 0
+    # the chosen band across the control range, and the step to its neighbour
     band = result["band"]
     tuning = {0.6: result["f_mid"]}
     for control in CONTROLS:

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""pnoise bench: Leeson estimate of phase noise at 1 MHz offset.
-
-ngspice has no periodic noise analysis, so this is an estimate. The carrier and
-amplitude come from a transient of the whole VCO in band 8 at 0.6 V. The noise
-factor comes from .noise of the biased core with its tank shorted by a
-noiseless 1 Ohm, taken at the carrier, against the thermal noise of the coil's
-parallel loss. The 1/f corner is where the 1/f line through the lowest
-frequency meets that level, and the coil's Q stands in for the loaded Q.
-"""
+"""pnoise bench: Leeson estimate of phase noise at 1 MHz offset."""
 
 import math
 import os
@@ -99,6 +91,10 @@ def main():
     loss_ohm = 1 / admittance["real"]
     quality = -admittance["imag"] / admittance["real"]
 
+    # ngspice has no periodic noise analysis. The noise factor is the core's
+    # short-circuit noise at the carrier against the coil's parallel loss, the
+    # 1/f corner is where the 1/f line through the lowest frequency meets that
+    # level, and the coil's Q stands in for the loaded Q.
     cal.run(folder, "noise", NOISE_DECK.format(bits=cal.bits(BAND, vdd), **settings))
     points = spectrum(folder / "core_noise.txt")
     white = min(points, key=lambda point: abs(math.log(point[0] / carrier)))[1]

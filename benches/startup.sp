@@ -1,6 +1,4 @@
 startup: growth from a 1 mV differential kick, lowest band
-* Band 15 at control 0.6 V, from the operating point. benches/startup.py finds
-* the time to 90% of the final amplitude.
 
 .include spice/vco_tank.spice
 .include spice/presc.spice

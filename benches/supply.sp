@@ -1,6 +1,4 @@
 supply: core and prescaler supply current
-* Whole VCO in band 8 at control 0.6 V. The mean is taken over whole DIV
-* periods, once the dividers have started after the supply ramp.
 
 .include spice/vco_tank.spice
 .include spice/presc.spice
