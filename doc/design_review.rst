@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it at
-the worst corner. This table keeps each finding with the test or run that now
-covers it. Figures are from one ``signoff run signoff/vco.toml`` on the
+Before design, concrete cases were worked through the plan at its worst
+corner, and each fault found is kept here with the test or run that now covers
+it. Figures are from one ``signoff run signoff/vco.toml`` on the
 schematic, with estimated wire loads and the coil model. Nothing here is extracted yet, and
 the crossings of the specification's ranges have not been run.
 
