@@ -21,6 +21,7 @@ NOISE_DECK = """* pnoise: short-circuit noise of the core, {corner}
 {levels}
 vsup VDD 0 {vdd}
 iref IREF 0 50u
+rref IREF 0 1meg
 vctl VCTRL 0 dc 0.6 ac 1
 {bits}
 xtail IREF VS IBN VBP VBV VDD 0 vco_tail

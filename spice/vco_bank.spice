@@ -30,7 +30,7 @@ xp1 BB B VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 * slope of delay_tt, against a 25 ns settle
 xn2 G BB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp2 G BB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* bias inverter on the mid-rail, well at VMID; it only charges the pull resistors
+* bias inverter on the mid-rail, well at VMID, which only charges the pull resistors
 xn3 OFF G VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends vco_bank_driver
@@ -38,8 +38,12 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .subckt vco_bank TP TN B0 B1 B2 B3 VDD VSS
 
 * fixed part
-* sets code 0 at 2.64 GHz with the coil's 3.5 nH
-xcfix TP TN cap_cmim w=12.9u l=12.9u
+* 0.25 pF sets code 0 near 2.64 GHz with the coil's 3.5 nH. Two halves face
+* opposite ways, so each side carries one bottom plate.
+xcfp TP TN cap_cmim w=9.1u l=9.1u
+xcfn TN TP cap_cmim w=9.1u l=9.1u
+xwfp TP VSS cparasitic c=1.7f
+xwfn TN VSS cparasitic c=1.7f
 
 * mid-rail for off switch nodes
 * 2 x 100 kOhm, 6 uA

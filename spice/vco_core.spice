@@ -12,10 +12,10 @@ xmn2 TN TP VSS VSS sg13_lv_nmos w=48u l=0.13u ng=12 as=9.52p ad=8.16p ps=60.76u 
 xmp1 TP GP1 VS VS sg13_lv_pmos w=92u l=0.13u ng=24 as=16.94p ad=15.64p ps=108.5u pd=100.2u
 xmp2 TN GP2 VS VS sg13_lv_pmos w=92u l=0.13u ng=24 as=16.94p ad=15.64p ps=108.5u pd=100.2u
 
-* pmos gate coupling
+* pmos gate coupling, bottom plate on the gate side
 * 570 fF, 5x the 109 fF gate (1.19 fF/um, gmid_pmos_tt), so the pmos keeps 5/6 of its gm
-xcc1 GP1 TN cap_cmim w=19.5u l=19.5u
-xcc2 GP2 TP cap_cmim w=19.5u l=19.5u
+xcc1 TN GP1 cap_cmim w=19.5u l=19.5u
+xcc2 TP GP2 cap_cmim w=19.5u l=19.5u
 
 * gate bias at VBP
 * 20 kOhm: corner 14 MHz with the coupling cap, 1% of the tank loss
