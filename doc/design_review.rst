@@ -3,9 +3,9 @@ Design review
 
 Before design, concrete cases were worked through the plan at its worst
 corner, and each fault found is kept here with the test or run that now covers
-it. Figures are from one ``signoff run signoff/vco.toml`` on the
-schematic, with estimated wire loads and the coil model. Nothing here is extracted yet, and
-the crossings of the specification's ranges have not been run.
+it. Figures are from one ``signoff run signoff/vco.toml`` on the schematic,
+with estimated wire loads and the coil model. Nothing here is extracted yet,
+and the crossings of the specification's ranges have not been run.
 
 .. list-table::
    :header-rows: 1
