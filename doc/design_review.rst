@@ -72,7 +72,7 @@ and the crossings of the specification's ranges have not been run.
        bit, 84 cycles (2.10 us) in all.
      - cal raises cal_en at power-up at every corner; the Icarus smoke test
        checks the 87 cycles from cal_en to done. The cal run calibrates from
-       power-up at every corner and sample, with f(0.6 V) at most 18 MHz
+       power-up at every corner and sample, with f(0.6 V) at most 15 MHz
        from 2.44 GHz.
    * - SR1
      - The band-edge rows read one landing. A count of 121 or 122 at the

@@ -10,4 +10,4 @@ Fix: the varactor pair was doubled (200 um by 0.5 um each), which also gives
 tuning margin for the corners, the core current was cut from 1.5 to 1.0 mA
 because amplitude was 1.13 V, and a fixed 0.25 pF MIM across the tank was added
 in vco_bank. With the generated coil model and a 33 fF bank unit, code 0 ran
-at 2.66 GHz at 0.6 V, and calibration at tt now chooses code 9 (2.456 GHz).
+at 2.66 GHz at 0.6 V, and calibration at tt now chooses code 9 (2.455 GHz).

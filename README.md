@@ -50,10 +50,10 @@ mismatch samples where the row has them. Nothing here is extracted yet.
 |---|---|---|---|---|
 | calibrated band, lowest frequency | at most 2.40 GHz | 2.321 GHz | 2.376 GHz (ff_hot) | cal |
 | calibrated band, highest frequency | at least 2.48 GHz | 2.578 GHz | 2.510 GHz (ss_cold) | cal |
-| band chosen, f at 0.6 V | | code 9, 2.456 GHz | codes 8 to 11 over corners | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz | 15.8 MHz | 18.2 MHz (tt sample 3) | cal |
+| band chosen, f at 0.6 V | | code 9, 2.455 GHz | codes 8 to 11 over corners | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz | 15.3 MHz | 15.3 MHz (tt) | cal |
 | calibration done with a stable code | 1 | 1 | 1 | cal |
-| count window against measured frequency | at most 1 count | 0.21 | 0.57 (tt sample 1) | cal |
+| count window against measured frequency | at most 1 count | 0.24 | 0.50 (tt sample 4) | cal |
 | tuning above f(0.6 V) | at least 60 MHz | 158 MHz | 90 MHz (ss_cold) | cal |
 | tuning below f(0.6 V), less one step | at least 60 MHz | 139 MHz | 84 MHz (ff_hot) | cal |
 | tank amplitude, peak differential | at least 0.4 V | 0.585 V | 0.508 V (ss_hot) | amp |
@@ -61,7 +61,7 @@ mismatch samples where the row has them. Nothing here is extracted yet.
 | prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9996 | 7.9986 (ss_cold, 2.5 GHz) | presc |
 | core and prescaler supply current | at most 6 mA | 2.04 mA | | supply |
 | largest device gate-drain or gate-source voltage | below 1.5 V | 1.22 V | 1.34 V (ff_cold) | amp |
-| phase noise at 1 MHz, Leeson estimate (stretch) | -110 dBc/Hz | -107.4 dBc/Hz | | pnoise |
+| phase noise at 1 MHz, Leeson estimate (stretch) | -110 dBc/Hz | -107.3 dBc/Hz | | pnoise |
 
 The calibration time on the model, the model's agreement with the
 transistors, the logic's bench and the flow are not built yet and are listed
