@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl coil tables test cal signoff check clean
+.PHONY: all rtl coil tables test cal signoff check clean crossings
 
 all: rtl coil
 
@@ -43,3 +43,18 @@ clean:
 check: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	signoff run signoff/vco.toml
+
+# the crossings of the specification's ranges, once, outside CI
+CROSSINGS := ss_cold_bcs ff_hot_low ff_hot_wcs
+CROSSING_BENCHES := amp startup presc supply cal
+
+crossings: rtl $(CROSSING_BENCHES:%=crossing-%)
+	grep -h "^row" $(BUILD)/crossings/*.log
+
+# one bench at a time through the corners, since a bench's run folder is shared
+crossing-%: rtl
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 \
+	    > $(BUILD)/crossings/$*.$$corner.log 2>&1 || echo "$* at $$corner failed, see $(BUILD)/crossings/$*.$$corner.log"; \
+	done

@@ -32,17 +32,16 @@ rtn SN TN 270
 
 * The window opens at 300 ns, when IBN is within 10% of its final value at ss.
 * vco_tail filters its mirror gate over 40 ns and starts from an off mirror.
+* It holds 164 input cycles, so a divider that skips clocks still shows edges.
 .option method=gear reltol=1e-4
-.tran 10p {300n + 76/(fin_ghz*1g)}
+.tran 10p {300n + 164/(fin_ghz*1g)}
 
-* eight DIV periods, and 64 input cycles for the current
-.meas tran t_first when v(div)='vdd/2' rise=1 td=300n
-.meas tran t_last when v(div)='vdd/2' rise=9 td=300n
-.meas tran div_ratio param='fin_ghz*1g*(t_last - t_first)/8'
-.meas tran i_supply avg i(vsense) from=300n to={300n + 64/(fin_ghz*1g)}
-.meas tran i_bias avg i(vbias) from=300n to={300n + 64/(fin_ghz*1g)}
-.meas tran presc_i_ma param='1000*(i_supply + i_bias)'
-.meas tran cml_high max v(xpresc.qp) from=300n to={300n + 64/(fin_ghz*1g)}
-.meas tran cml_low min v(xpresc.qp) from=300n to={300n + 64/(fin_ghz*1g)}
-.meas tran cml_swing_v param='cml_high - cml_low'
+* figures from the waveforms, in benches/presc.py
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn) v(div) v(xpresc.qp) i(vsense) i(vbias)
+run
+wrdata presc.txt v(tp) v(tn) v(div) v(xpresc.qp) i(vsense) i(vbias)
+.endc
 .end
