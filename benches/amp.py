@@ -18,13 +18,13 @@ WINDOW_S = (45e-9, 60e-9)
 DEVICES = {
     "core nmos 1": ("v(tn)", "v(tp)", None),
     "core nmos 2": ("v(tp)", "v(tn)", None),
-    "core pmos 1": ("v(xvco.xtank.xcore.gp1)", "v(tp)", "v(xvco.vs)"),
-    "core pmos 2": ("v(xvco.xtank.xcore.gp2)", "v(tn)", "v(xvco.vs)"),
-    "varactor 1": ("v(xvco.xtank.xvar.gv1)", "v(vctrl)", "v(vctrl)"),
-    "varactor 2": ("v(xvco.xtank.xvar.gv2)", "v(vctrl)", "v(vctrl)"),
+    "core pmos 1": ("v(xvco.xtank.xcore_gp1)", "v(tp)", "v(xvco.vs)"),
+    "core pmos 2": ("v(xvco.xtank.xcore_gp2)", "v(tn)", "v(xvco.vs)"),
+    "varactor 1": ("v(xvco.xtank.xvar_gv1)", "v(vctrl)", "v(vctrl)"),
+    "varactor 2": ("v(xvco.xtank.xvar_gv2)", "v(vctrl)", "v(vctrl)"),
     "tail": ("v(xvco.xtail.gt)", "v(xvco.vs)", "v(vdd)"),
-    "bank switch bit 0": ("v(xvco.xtank.xbank.g0)", "v(xvco.xtank.xbank.xu0.sa)", "v(xvco.xtank.xbank.xu0.sb)"),
-    "bank switch bit 3": ("v(xvco.xtank.xbank.g3)", "v(xvco.xtank.xbank.xu3a.sa)", "v(xvco.xtank.xbank.xu3a.sb)"),
+    "bank switch bit 0": ("v(xvco.xtank.xbank_g0)", "v(xvco.xtank.xbank_xu0_sa)", "v(xvco.xtank.xbank_xu0_sb)"),
+    "bank switch bit 3": ("v(xvco.xtank.xbank_g3)", "v(xvco.xtank.xbank_xu3a_sa)", "v(xvco.xtank.xbank_xu3a_sb)"),
 }
 NAMES = sorted({name for nodes in DEVICES.values() for name in nodes if name})
 

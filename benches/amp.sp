@@ -1,6 +1,5 @@
 amp: tank amplitude, stress and headroom in bands 0 and 15
 
-.include spice/vco_tank.spice
 .include spice/presc.spice
 .include spice/vco.spice
 
@@ -34,17 +33,17 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore.gp1) v(xvco.xtank.xcore.gp2)
-+ v(xvco.xtank.xvar.gv1) v(xvco.xtank.xvar.gv2)
-+ v(xvco.xtank.xbank.g0) v(xvco.xtank.xbank.g1) v(xvco.xtank.xbank.g2) v(xvco.xtank.xbank.g3)
-+ v(xvco.xtank.xbank.xu0.sa) v(xvco.xtank.xbank.xu0.sb) v(xvco.xtank.xbank.xu3a.sa) v(xvco.xtank.xbank.xu3a.sb)
+save v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2)
++ v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2)
++ v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g1) v(xvco.xtank.xbank_g2) v(xvco.xtank.xbank_g3)
++ v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
 foreach code 0 15
   foreach control 0.2 0.6 1.0
     alterparam band = $code
     alterparam vctrl = $control
     reset
     tran 10p 60n 40n
-    wrdata amp_{$code}_{$control}.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore.gp1) v(xvco.xtank.xcore.gp2) v(xvco.xtank.xvar.gv1) v(xvco.xtank.xvar.gv2) v(xvco.xtank.xbank.g0) v(xvco.xtank.xbank.g3) v(xvco.xtank.xbank.xu0.sa) v(xvco.xtank.xbank.xu0.sb) v(xvco.xtank.xbank.xu3a.sa) v(xvco.xtank.xbank.xu3a.sb)
+    wrdata amp_{$code}_{$control}.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2) v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3) v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
   end
 end
 .endc

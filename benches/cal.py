@@ -15,13 +15,24 @@ ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/rtl/vco_cal_cosim.vvp"
 CONTROLS = (0.2, 0.4, 0.8, 1.0)
 TARGET_HZ = 2.44e9
-CAL_STOP_S = 2.45e-6
 CAL_SAVE_S = 1.7e-6
+HOLD_S = 2.3e-6
+READ_S = 25e-9
+# A level after a long jump dwells longer: the varactor gates and VBV each
+# take some 30 ns to follow a control step.
+DWELLS_S = (110e-9, 60e-9, 130e-9, 60e-9)
+CAL_STOP_S = HOLD_S + sum(DWELLS_S)
 TUNE_STOP_S = 300e-9
 TUNE_WINDOW_S = (260e-9, 300e-9)
+SWITCH_S = 200e-9
+BEFORE_SWITCH_S = (160e-9, 200e-9)
 
-UPPER_LEVELS = """.include {root}/spice/vco_tank.spice
-.include {root}/spice/presc.spice
+# KLU runs these transients some 17% faster than the default solver, with the
+# same figures to 0.02 MHz on the extracted tank at tt. It is kept out of the
+# noise deck, where it fails.
+SOLVER = ".option klu"
+
+UPPER_LEVELS = """.include {root}/spice/presc.spice
 .include {root}/spice/vco.spice
 """
 
@@ -35,9 +46,10 @@ CAL_DECK = """* cal: power-up calibration at {corner}
 .include {header}
 .include {netlist}
 {levels}
+{solver}
 {supply}
-* control held at mid-range through the loop filter's resistance
-vctl CTL 0 0.6
+* control at mid-range through the loop filter's resistance, stepped after done
+vctl CTL 0 pwl({control})
 rctl CTL VCTRL 1k
 
 * 40 MHz reference, 200 ps edges through 50 Ohm into a logic pin
@@ -82,12 +94,13 @@ wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window)
 """
 
 # The tank's common mode drops about 0.1 V as it starts, and the varactor
-# gates and VBV take some 300 ns to recover from it, so the tuning runs are
-# read only after that.
+# gates take some 100 ns to recover from it, so a run from the operating
+# point is read only after that.
 TUNE_DECK = """* cal: band {band} at control {control} V, {corner}
 .include {header}
 .include {netlist}
 {levels}
+{solver}
 vsup SUP 0 {vdd}
 rsup SUP VDD 0.2
 iref IREF 0 50u
@@ -103,7 +116,7 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 10p {stop} 250n
+tran 10p {stop} 150n
 wrdata {name}.txt v(tp) v(tn)
 .endc
 .end
@@ -129,8 +142,27 @@ def word(columns, names, index, vdd):
     return sum(int(columns[name][index] > vdd / 2) << position for position, name in enumerate(reversed(names)))
 
 
+def levels():
+    """Each stepped control level with its start and end."""
+    ends = HOLD_S + np.cumsum(DWELLS_S)
+    return [(control, float(end - dwell), float(end)) for control, dwell, end in zip(CONTROLS, DWELLS_S, ends)]
+
+
+def steps():
+    """Each stepped control level with the window it is read over, the end of the level."""
+    return [(control, end - READ_S, end) for control, _, end in levels()]
+
+
+def control_wave(edge_s=2e-9):
+    """PWL points of the control: 0.6 V through calibration, then each level in turn."""
+    points = [(0.0, 0.6)]
+    for control, start, _ in levels():
+        points += [(start, points[-1][1]), (start + edge_s, control)]
+    return " ".join(f"{time * 1e9:.6g}n {level:g}" for time, level in points)
+
+
 def calibration(columns, vdd):
-    """Band, done, count and the count-window check from the calibration run."""
+    """Band, done, count, the count-window check and f(0.6 V) from the calibration run."""
     time = columns["time"]
     band_names = ["v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)"]
     count_names = [f"v(c{bit})" for bit in range(7, -1, -1)]
@@ -140,6 +172,8 @@ def calibration(columns, vdd):
     settled = time >= done_edges[0] + 20e-9
     if np.count_nonzero(settled) < 10:
         raise measure.MeasureError("the calibration run ends too soon after done")
+    if done_edges[0] + 60e-9 > HOLD_S:
+        raise measure.MeasureError(f"done at {done_edges[0] * 1e9:.0f} ns leaves no time at 0.6 V before the steps")
     last = len(time) - 1
     bands = {word(columns, band_names, index, vdd) for index in np.nonzero(settled)[0]}
     band = word(columns, band_names, last, vdd)
@@ -156,29 +190,48 @@ def calibration(columns, vdd):
         "band": band,
         "count": count,
         "count_error": measure.count_error(count, window_hz),
-        "f_mid": measure.frequency(time, difference, done_edges[0] + 20e-9, time[-1]),
+        "f_mid": measure.frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
     }
 
 
-def bits(band, vdd):
+def stepped(columns):
+    """Frequency at each stepped control level of the calibration run."""
+    difference = columns["v(tp)"] - columns["v(tn)"]
+    return {control: measure.frequency(columns["time"], difference, start, stop) for control, start, stop in steps()}
+
+
+def bits(band, vdd, then=None):
+    """Band code through the driver resistance, switching to code then at SWITCH_S if given."""
     lines = []
     for bit in range(4):
         level = vdd if band >> bit & 1 else 0
-        lines.append(f"vb{bit} BD{bit} 0 {level}\nrb{bit} BD{bit} B{bit} 2k")
+        if then is None:
+            source = f"{level}"
+        else:
+            later = vdd if then >> bit & 1 else 0
+            source = f"pwl(0 {level} {SWITCH_S * 1e9:g}n {level} {SWITCH_S * 1e9 + 0.1:g}n {later})"
+        lines.append(f"vb{bit} BD{bit} 0 {source}\nrb{bit} BD{bit} B{bit} 2k")
     return "\n".join(lines)
 
 
-def tune_run(folder, settings, band, control):
-    """Differential tank voltage of one band at one control voltage, once settled."""
-    name = f"tune_{band}_{control}"
-    run(folder, name, TUNE_DECK.format(band=band, control=control, bits=bits(band, settings["vdd"]), name=name,
+def tune_run(folder, settings, band, control, then=None):
+    """Differential tank voltage of one band at one control voltage, from the operating point."""
+    name = f"tune_{band}_{control}" if then is None else f"step_{band}_{then}"
+    run(folder, name, TUNE_DECK.format(band=band, control=control, bits=bits(band, settings["vdd"], then), name=name,
                                        stop=f"{TUNE_STOP_S * 1e9:g}n", **settings))
     columns = measure.read_wrdata(folder / f"{name}.txt", ["v(tp)", "v(tn)"])
     return columns["time"], columns["v(tp)"] - columns["v(tn)"]
 
 
-def tune(folder, settings, band, control):
-    return measure.frequency(*tune_run(folder, settings, band, control), *TUNE_WINDOW_S)
+def switched_step(time, difference):
+    """Frequency step across the band switch of one run: before it, and once settled after it."""
+    return abs(measure.frequency(time, difference, *TUNE_WINDOW_S) - measure.frequency(time, difference, *BEFORE_SWITCH_S))
+
+
+def band_step(folder, settings, band):
+    """Frequency step to the neighbour band at 0.6 V, both bands in one run."""
+    neighbour = band + 1 if band < 15 else band - 1
+    return switched_step(*tune_run(folder, settings, band, 0.6, then=neighbour))
 
 
 def main():
@@ -191,22 +244,21 @@ def main():
     link.symlink_to(COSIM)
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                 "levels": UPPER_LEVELS.format(root=ROOT), "supply": SUPPLY.format(vdd=vdd),
-                "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "half": vdd / 2}
+                "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "half": vdd / 2, "solver": SOLVER}
 
-    # power-up with cal_en raised, f(0.6 V) read once done has risen
-    run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n", **settings))
-    result = calibration(measure.read_wrdata(folder / "cal.txt", CAL_NAMES), vdd)
+    # power-up with cal_en raised, then the chosen band across the control range
+    run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n",
+                                       control=control_wave(), **settings))
+    columns = measure.read_wrdata(folder / "cal.txt", CAL_NAMES)
+    result = calibration(columns, vdd)
     print(f"done = {result['done']}")
     if not result["done"]:
         return 0
-    # the chosen band across the control range, and the step to its neighbour
     band = result["band"]
-    tuning = {0.6: result["f_mid"]}
-    for control in CONTROLS:
-        tuning[control] = tune(folder, settings, band, control)
-    neighbour = band + 1 if band < 15 else band - 1
-    step = abs(tune(folder, settings, neighbour, 0.6) - tune(folder, settings, band, 0.6))
+    tuning = {0.6: result["f_mid"], **stepped(columns)}
+    step = band_step(folder, settings, band)
     edges = measure.band_edges(tuning, step)
+    kvco = measure.kvco(tuning)
 
     figures = {
         "band": band,
@@ -223,6 +275,8 @@ def main():
         "span_down_net_mhz": (edges["lower_span"] - step) / 1e6,
         "step_mhz": step / 1e6,
         "monotonic": edges["monotonic"],
+        "kvco_max_mhz_v": kvco[0] / 1e6,
+        "kvco_min_mhz_v": kvco[1] / 1e6,
     }
     for control in sorted(tuning):
         figures[f"f_{int(round(control * 10)):02d}_ghz"] = tuning[control] / 1e9

@@ -164,3 +164,16 @@ def band_edges(tuning, step_hz):
         "f_hi": min(max(values), LANDING_LOW_HZ + upper_span),
         "monotonic": int(all(later < earlier for earlier, later in zip(values, values[1:]))),
     }
+
+
+def kvco(tuning):
+    """Largest and smallest tuning gain between neighbouring control points, in Hz/V.
+
+    tuning maps control volts to frequency. The gain is taken as a magnitude,
+    since a fold shows in band_edges' monotonic flag.
+    """
+    volts = sorted(tuning)
+    if len(volts) < 2 or any(later - earlier <= 0 for earlier, later in zip(volts, volts[1:])):
+        raise MeasureError(f"KVCO needs two or more distinct control points, got {volts}")
+    gains = [abs(tuning[later] - tuning[earlier]) / (later - earlier) for earlier, later in zip(volts, volts[1:])]
+    return worst(gains, max), worst(gains, min)

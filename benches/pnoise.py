@@ -22,7 +22,8 @@ NOISE_DECK = """* pnoise: short-circuit noise of the core, {corner}
 vsup VDD 0 {vdd}
 iref IREF 0 50u
 rref IREF 0 1meg
-vctl VCTRL 0 dc 0.6 ac 1
+vctl CTL 0 dc 0.6 ac 1
+rctl CTL VCTRL 1k
 {bits}
 xtail IREF VS IBN VBP VBV VDD 0 vco_tail
 rbn IBN 0 3k
@@ -78,7 +79,7 @@ def main():
     temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                 "levels": cal.UPPER_LEVELS.format(root=cal.ROOT), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
-                "vdd": vdd}
+                "vdd": vdd, "solver": cal.SOLVER}
 
     time, difference = cal.tune_run(folder, settings, BAND, 0.6)
     carrier = measure.frequency(time, difference, *cal.TUNE_WINDOW_S)

@@ -1,6 +1,5 @@
 startup: growth from a 1 mV differential kick, lowest band
 
-.include spice/vco_tank.spice
 .include spice/presc.spice
 .include spice/vco.spice
 

@@ -1,6 +1,5 @@
 supply: core and prescaler supply current
 
-.include spice/vco_tank.spice
 .include spice/presc.spice
 .include spice/vco.spice
 

@@ -5,9 +5,4 @@ xtail IREF VS IBN VBP VBV VDD VSS vco_tail
 xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD VSS vco_tank
 xcoil TP TN VSS coil
 xpresc TP TN DIV IBN VDD VSS presc
-
-* wire load, estimated until drawn
-* tank to coil ports on TopMetal2, about 60 um a side
-xwp TP VSS cparasitic c=8f
-xwn TN VSS cparasitic c=8f
 .ends vco

@@ -6,17 +6,15 @@
 xca TP SA cap_cmim w=6.6u l=6.6u
 xcb TN SB cap_cmim w=6.6u l=6.6u
 
-* switch, 10 um: about 50 Ohm on, unit Q above 30 at 2.44 GHz
-xms SA G SB VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+* switch, 10 um: about 50 Ohm on, unit Q above 30 at 2.44 GHz. One finger, since
+* the gate is a static control and its resistance does not matter.
+xms SA G SB VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * switch-node bias
-* 100 kOhm keeps an off unit's loss below 3% of the tank's
-xra SA OFF VSS rppd w=0.5u l=192u
-xrb SB OFF VSS rppd w=0.5u l=192u
-
-* wire load, estimated until drawn
-xwa SA VSS cparasitic c=2f
-xwb SB VSS cparasitic c=2f
+* 100 kOhm keeps an off unit's loss below 3% of the tank's. rhigh 0.5 x 30 um
+* is 97.5 kOhm at tt (64 to 142 kOhm over the corners) in one straight bar.
+xra SA OFF VSS rhigh w=0.5u l=30u
+xrb SB OFF VSS rhigh w=0.5u l=30u
 .ends vco_bank_unit
 
 * one bit's drivers
@@ -38,18 +36,17 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .subckt vco_bank TP TN B0 B1 B2 B3 VDD VSS
 
 * fixed part
-* 0.25 pF sets code 0 near 2.64 GHz with the coil's 3.5 nH. Two halves face
+* 0.40 pF puts code 0 near 2.70 GHz at tt with the coil's 3.5 nH. Two halves face
 * opposite ways, so each side carries one bottom plate.
-xcfp TP TN cap_cmim w=9.1u l=9.1u
-xcfn TN TP cap_cmim w=9.1u l=9.1u
-xwfp TP VSS cparasitic c=1.7f
-xwfn TN VSS cparasitic c=1.7f
+xcfp TP TN cap_cmim w=11.5u l=11.5u
+xcfn TN TP cap_cmim w=11.5u l=11.5u
 
 * mid-rail for off switch nodes
-* 2 x 100 kOhm, 6 uA
-xrm1 VDD VMID VSS rppd w=0.5u l=192u
-xrm2 VMID VSS VSS rppd w=0.5u l=192u
-xcm VMID VSS cap_cmim w=20u l=20u
+* 2 x 100 kOhm (rhigh 0.5 x 30 um), 6 uA
+xrm1 VDD VMID VSS rhigh w=0.5u l=30u
+xrm2 VMID VSS VSS rhigh w=0.5u l=30u
+* top plate on VSS, so it shields VMID from the tank's wiring above
+xcm VSS VMID cap_cmim w=20u l=20u
 
 * drivers
 xd0 B0 G0 OFF0 VMID VDD VSS vco_bank_driver

@@ -18,18 +18,29 @@ xmt VS GT VDD VDD sg13_lv_pmos w=200u l=0.25u ng=40 as=35.7p ad=34p ps=224.3u pd
 * prescaler bias, 2 units: 100 uA out of IBN
 xmb IBN GT VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
 
-* VBP: 25 uA into 10 kOhm and the resistor's heads, 0.26 V
+* VBP: 25 uA into 10 kOhm and the resistor's heads, 0.27 V at tt
 xmp VBP GT VDD VDD sg13_lv_pmos w=5u l=0.25u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xrp VBP VSS VSS rppd w=0.5u l=19u
 xcp VBP VSS cap_cmim w=20u l=20u
 
-* VBV: 100 uA into 2 kOhm and the resistor's heads, 0.23 V
-* puts the varactor's C-V step near VCTRL 0.6 V. The varactor coupling caps
-* load this node with 12.6 pF of common mode, so it is kept stiff.
-xmv VBV GT VDD VDD sg13_lv_pmos w=20u l=0.25u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
-xrv VBV VSS VSS rppd w=0.5u l=3.8u
+* VBV reference: 300 uA into 3.7 kOhm, 0.75 V at tt
+* Low resistance so that VBV recovers within some 30 ns when the varactor
+* gates push charge into it at start-up or on a control step.
+xmv VREF GT VDD VDD sg13_lv_pmos w=60u l=0.25u ng=12 as=11.9p ad=10.2p ps=74.76u pd=64.08u
+xrr VREF VSS VSS rppd w=0.5u l=6.9u
+xcr VREF VSS cap_cmim w=20u l=20u
+
+* VBV: replica of the varactor, a diode below VREF
+* Same 5 um fingers at L 0.5 as the varactors, at 2 uA/um. VBV = VREF less one
+* pmos V_SG, so the varactors' C-V step follows their threshold and stays near
+* VCTRL 0.6 V at every corner. 0.24 V at tt, 0.22 V at ss_cold, 0.25 V at ff_hot.
+xmr VBV VBV VREF VREF sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u
+xrv VBV VSS VSS rppd w=0.5u l=5.3u
 xcv VBV VSS cap_cmim w=20u l=20u
 
 * wire load, estimated until drawn
+* The filter cap's bottom plate sits on VDD. The decoupling caps keep theirs
+* on VSS, where the plate's load to substrate is shorted.
+xwcf VDD VSS cparasitic c=27f
 xws VS VSS cparasitic c=20f
 .ends vco_tail

@@ -1,28 +1,24 @@
 * vco_var: inversion-mode pmos varactor pair, gates AC coupled at VBV
 
-.subckt vco_var TP TN VCTRL VBV
+.subckt vco_var TP TN VCTRL VBV VSS
 
 * varactors, source, drain and well at VCTRL
-* 1.25 pF inverted, 0.38 pF depleted with the gate near 0.2 V (6.2 fF/um at L 0.5).
-* Sized for 280 MHz over 0.2 to 1.0 V, so corners keep the 185 MHz needed
-xmv1 VCTRL GV1 VCTRL VCTRL sg13_lv_pmos w=200u l=0.5u ng=40 as=35.7p ad=34p ps=224.3u pd=213.6u
-xmv2 VCTRL GV2 VCTRL VCTRL sg13_lv_pmos w=200u l=0.5u ng=40 as=35.7p ad=34p ps=224.3u pd=213.6u
+* 0.86 pF inverted, 0.25 pF depleted at tt (6.2 fF/um at L 0.5). The worst
+* corner keeps some 70 MHz each side of f(0.6 V), less one band step below it.
+* 10 um fingers with each gate contacted at both ends: the gate's 7 Ohm/sq poly
+* gives 0.8 Ohm and a Q near 90 at 2.44 GHz, as 5 um fingers contacted at one end
+* would, in half as many fingers.
+xmv1 VCTRL GV1 VCTRL VCTRL sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=165.44u pd=144.76u
+xmv2 VCTRL GV2 VCTRL VCTRL sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=165.44u pd=144.76u
 
 * gate coupling, bottom plate on the gate side
-* 6.3 pF, 5x the largest varactor capacitance
-xcv1 TP GV1 cap_cmim w=65u l=65u
-xcv2 TN GV2 cap_cmim w=65u l=65u
+* 4.5 pF, 5x the largest varactor capacitance
+xcv1 TP GV1 cap_cmim w=55u l=55u
+xcv2 TN GV2 cap_cmim w=55u l=55u
 
 * gate bias at VBV
-* 5 kOhm: 3% of the tank loss. Larger values leave the gates 150 ns to follow
-* the tank's common-mode step at start-up or a band change.
-xrv1 GV1 VBV VBV rppd w=0.5u l=9.5u
-xrv2 GV2 VBV VBV rppd w=0.5u l=9.5u
-
-* wire load, estimated until drawn
-* bottom plate of each coupling cap, about 0.02 fF/um2 to substrate.
-* The cell has no substrate pin, so these and the resistor bodies go to VBV,
-* which is a decoupled node in vco_tail.
-xwv1 GV1 VBV cparasitic c=85f
-xwv2 GV2 VBV cparasitic c=85f
+* 5 kOhm: about 4% of the tank loss, and 27 ns with the coupling cap, so the gates
+* follow a control step or the tank's common-mode step at start-up
+xrv1 GV1 VBV VSS rppd w=0.5u l=9.5u
+xrv2 GV2 VBV VSS rppd w=0.5u l=9.5u
 .ends vco_var

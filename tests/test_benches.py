@@ -21,7 +21,7 @@ def flat_columns(names, time, **levels):
 def test_stress_picks_the_largest_device_in_either_order(swap):
     time = np.linspace(0, 1e-9, 11)
     columns = flat_columns(amp.NAMES, time)
-    first, second = ("v(tp)", "v(xvco.xtank.xbank.xu0.sa)")[::-1] if swap else ("v(tp)", "v(xvco.xtank.xbank.xu0.sa)")
+    first, second = ("v(tp)", "v(xvco.xtank.xbank_xu0_sa)")[::-1] if swap else ("v(tp)", "v(xvco.xtank.xbank_xu0_sa)")
     columns[first] = np.full_like(time, 1.3)
     columns[second] = np.full_like(time, 0.9)
     value, device = amp.stress(columns)
@@ -59,9 +59,14 @@ def test_startup_figures_from_a_growing_tank(tmp_path):
     assert figures["t90_ns"] == pytest.approx(4 * np.log(10), rel=0.05)
 
 
-def calibration_run(band, count, frequency_hz=2.45e9):
-    time = np.arange(0, 2.6e-6, 20e-12)
-    half = 0.3 * np.sin(2 * np.pi * frequency_hz * time)
+def calibration_run(band, count, frequency_hz=2.45e9, levels=None):
+    """A calibration run: done at 2.2 us, then the control steps, each level at its own frequency."""
+    time = np.arange(0, cal.CAL_STOP_S, 20e-12)
+    frequency = np.full_like(time, frequency_hz)
+    for control, start, stop in cal.levels():
+        frequency[(time >= start) & (time < stop)] = (levels or {}).get(control, frequency_hz)
+    phase = 2 * np.pi * np.cumsum(frequency) * 20e-12
+    half = 0.3 * np.sin(phase)
     columns = {"time": time, "v(tp)": 0.5 + half, "v(tn)": 0.5 - half}
     done = time > 2.2e-6
     for bit in range(4):
@@ -95,6 +100,67 @@ def test_calibration_flags_a_band_that_moves_after_done():
     assert cal.calibration(columns, VDD)["done"] == 0
 
 
+def test_calibration_refuses_done_after_the_hold():
+    columns = calibration_run(band=5, count=120)
+    columns["v(done)"] = np.where(columns["time"] > cal.HOLD_S - 10e-9, VDD, 0.0)
+    with pytest.raises(measure.MeasureError):
+        cal.calibration(columns, VDD)
+
+
+def test_f_mid_ignores_the_control_steps():
+    levels = {0.2: 2.55e9, 0.4: 2.50e9, 0.8: 2.38e9, 1.0: 2.33e9}
+    result = cal.calibration(calibration_run(band=7, count=122, frequency_hz=2.44e9, levels=levels), VDD)
+    assert result["f_mid"] == pytest.approx(2.44e9, rel=1e-4)
+
+
+def test_each_step_reads_its_own_level():
+    levels = {0.2: 2.55e9, 0.4: 2.50e9, 0.8: 2.38e9, 1.0: 2.33e9}
+    found = cal.stepped(calibration_run(band=7, count=122, frequency_hz=2.44e9, levels=levels))
+    assert sorted(found) == sorted(levels)
+    for control, hz in levels.items():
+        assert found[control] == pytest.approx(hz, rel=2e-4)
+
+
+def test_control_wave_holds_then_steps_in_order():
+    numbers = [float(word.rstrip("n")) for word in cal.control_wave().split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    assert points[0] == (0.0, 0.6)
+    assert points[1] == (pytest.approx(cal.HOLD_S * 1e9), 0.6)
+    assert [level for _, level in points[2::2]] == list(cal.CONTROLS)
+    assert all(later >= earlier for (earlier, _), (later, _) in zip(points, points[1:]))
+    assert numbers[-2] <= cal.CAL_STOP_S * 1e9
+
+
+def test_steps_read_the_end_of_their_own_level():
+    assert [control for control, _, _ in cal.steps()] == list(cal.CONTROLS)
+    for (_, start, stop), (_, begin, end) in zip(cal.steps(), cal.levels()):
+        assert begin + 30e-9 <= start < stop == end
+    assert cal.levels()[0][1] == cal.HOLD_S
+    assert cal.levels()[-1][2] == pytest.approx(cal.CAL_STOP_S)
+
+
 def test_bits_drive_each_pin():
     text = cal.bits(0b0101, VDD)
     assert "vb0 BD0 0 1.2" in text and "vb1 BD1 0 0" in text and "vb2 BD2 0 1.2" in text and "vb3 BD3 0 0" in text
+
+
+def test_bits_switch_to_the_neighbour():
+    lines = cal.bits(0b0111, VDD, then=0b1000).splitlines()
+    switch = f"{cal.SWITCH_S * 1e9:g}n"
+    assert lines[0] == f"vb0 BD0 0 pwl(0 1.2 {switch} 1.2 {cal.SWITCH_S * 1e9 + 0.1:g}n 0)"
+    assert lines[6] == f"vb3 BD3 0 pwl(0 0 {switch} 0 {cal.SWITCH_S * 1e9 + 0.1:g}n 1.2)"
+
+
+@pytest.mark.parametrize("before, after", [(2.45e9, 2.42e9), (2.42e9, 2.45e9)])
+def test_switched_step_in_either_direction(before, after):
+    time = np.arange(0, cal.TUNE_STOP_S, 10e-12)
+    frequency = np.where(time < cal.SWITCH_S, before, after)
+    difference = 0.5 * np.sin(2 * np.pi * np.cumsum(frequency) * 10e-12)
+    assert cal.switched_step(time, difference) == pytest.approx(30e6, rel=0.01)
+
+
+def test_switched_step_refuses_a_tank_that_stops():
+    time = np.arange(0, cal.TUNE_STOP_S, 10e-12)
+    difference = np.where(time < cal.SWITCH_S, 0.5 * np.sin(2 * np.pi * 2.44e9 * time), 0.0)
+    with pytest.raises(measure.MeasureError):
+        cal.switched_step(time, difference)

@@ -156,3 +156,23 @@ def test_frequency_refuses_a_flat_signal():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(measure.MeasureError):
         measure.frequency(time, np.zeros_like(time), 0, 10e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_largest_and_smallest_in_either_order(order):
+    tuning = dict(list({0.2: 2.56e9, 0.4: 2.54e9, 0.6: 2.46e9, 0.8: 2.38e9, 1.0: 2.35e9}.items())[::order])
+    largest, smallest = measure.kvco(tuning)
+    assert largest == pytest.approx(400e6)
+    assert smallest == pytest.approx(100e6)
+
+
+def test_kvco_of_a_straight_line():
+    tuning = {volt: 2.6e9 - 200e6 * volt for volt in (0.2, 0.6, 1.0)}
+    assert measure.kvco(tuning) == (pytest.approx(200e6), pytest.approx(200e6))
+
+
+def test_kvco_refuses_one_point_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.kvco({0.6: 2.44e9})
+    with pytest.raises(measure.MeasureError):
+        measure.kvco({0.2: 2.5e9, 0.6: float("nan"), 1.0: 2.3e9})

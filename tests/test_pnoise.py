@@ -36,3 +36,10 @@ def test_spectrum_refuses_garbled_file(tmp_path):
     path.write_text("frequency onoise_spectrum\n1e3 1e-9\n1e4 nonsense\n")
     with pytest.raises(measure.MeasureError):
         pnoise.spectrum(path)
+
+
+def test_control_reaches_the_tank_through_the_loop_filter_resistance():
+    lines = pnoise.NOISE_DECK.splitlines()
+    assert "vctl CTL 0 dc 0.6 ac 1" in lines
+    assert "rctl CTL VCTRL 1k" in lines
+    assert not any(line.startswith("vctl VCTRL") for line in lines)

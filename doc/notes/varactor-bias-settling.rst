@@ -13,3 +13,8 @@ which costs about 3% of the tank loss. The recovery is now some 80 ns, and the
 cal bench reads its tuning runs at 260 to 300 ns. The calibration itself
 settles each trial band for one reference cycle, where the common-mode change
 between bands is small.
+
+VBV has since become a replica of the varactor's threshold (see the note on
+varactor bias tracking), and the cal bench now takes its tuning points inside
+the calibration run, stepping the control after done and reading each level
+over its last 25 ns.
