@@ -4,9 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all rtl coil tables test cal signoff check clean crossings
+.PHONY: all deps rtl coil tables test cal signoff check clean crossings
 
-all: rtl coil
+all: rtl coil layout
+
+# Python packages the scripts, layout and tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib gdstk==1.0.2 klayout==0.30.12
 
 # calibration logic for d_cosim
 rtl: $(BUILD)/rtl/vco_cal_cosim.vvp
@@ -26,22 +30,31 @@ tables:
 	$(PYTHON) tables/gmid.py --corner $(CORNER)
 	$(PYTHON) tables/delay.py --corner $(CORNER)
 
+# drawn tank from the kit's PCells; the folder layout/ shares the target's name
+.PHONY: layout
+layout: $(BUILD)/gds/vco_tank.gds
+
+$(BUILD)/gds/vco_tank.gds: layout/vco_tank.py
+	$(PYTHON) layout/vco_tank.py -o $@
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # calibrate at typical and print the band and frequencies
-cal: rtl
+cal: deps rtl
 	signoff sim signoff/vco.toml cal --corner $(CORNER) --samples 0
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/vco_tank.toml
 	signoff run signoff/vco.toml
 
 clean:
 	rm -rf $(BUILD)
 
 # the test command: build, product-code tests, then the whole sign-off
-check: all
+check: deps all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	signoff run signoff/vco_tank.toml
 	signoff run signoff/vco.toml
 
 # the crossings of the specification's ranges, once, outside CI
