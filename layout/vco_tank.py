@@ -19,8 +19,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # finger (A the first device, B the second), in common centroid.
 NMOS = {"finger": 12.0, "l": 0.13, "fingers": "AABBBBAA"}                 # xmn1 xmn2
 PMOS = {"finger": 9.2, "l": 0.13, "fingers": "A" + "BBAA" * 4 + "BBA"}    # xmp1 xmp2
-VARACTOR = {"finger": 10.0, "l": 0.5, "fingers": "A" * 14, "ends": 2}     # xmv1 xmv2
-CORE_CAP, VAR_CAP = 19.5, 55.0                                            # xcc1 xcc2, xcv1 xcv2
+VARACTOR = {"finger": 10.0, "l": 0.5, "fingers": "A" * 17, "ends": 2}     # xmv1 xmv2
+CORE_CAP, VAR_CAP = 19.5, 60.0                                            # xcc1 xcc2, xcv1 xcv2
 CORE_RES, VAR_RES = (0.5, 38.0), (0.5, 9.5)                               # xrb1 xrb2, xrv1 xrv2
 
 # core and varactor placement
@@ -44,7 +44,7 @@ BIAS_VIA = 1.6             # VBP and VBV up to Metal3, clear of the VSS line
 PIN_LENGTH = 2.0           # pins at the cell edge
 
 # bank: unit array, in um from the bank's top edge on the axis
-UNIT_CAP, FIXED_CAP, DECOUPLING_CAP = 6.6, 11.5, 20.0     # xca xcb, xcfp xcfn, xcm
+UNIT_CAP, FIXED_CAP, DECOUPLING_CAP = 6.6, 10.7, 20.0     # xca xcb, xcfp xcfn, xcm
 PITCH = 9.0                # unit slots, both ways
 CHANNEL = 7.0              # axis to the first unit column
 TRUNK = (2.0, 6.0)         # TP and TN trunks on TopMetal1, |x|

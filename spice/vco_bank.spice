@@ -36,10 +36,10 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .subckt vco_bank TP TN B0 B1 B2 B3 VDD VSS
 
 * fixed part
-* 0.40 pF puts code 0 near 2.70 GHz at tt with the coil's 3.5 nH. Two halves face
+* 0.34 pF puts code 0 near 2.70 GHz at tt with the coil's 3.5 nH. Two halves face
 * opposite ways, so each side carries one bottom plate.
-xcfp TP TN cap_cmim w=11.5u l=11.5u
-xcfn TN TP cap_cmim w=11.5u l=11.5u
+xcfp TP TN cap_cmim w=10.7u l=10.7u
+xcfn TN TP cap_cmim w=10.7u l=10.7u
 
 * mid-rail for off switch nodes
 * 2 x 100 kOhm (rhigh 0.5 x 30 um), 6 uA

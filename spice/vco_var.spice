@@ -3,18 +3,18 @@
 .subckt vco_var TP TN VCTRL VBV VSS
 
 * varactors, source, drain and well at VCTRL
-* 0.86 pF inverted, 0.25 pF depleted at tt (6.2 fF/um at L 0.5). The worst
-* corner keeps some 70 MHz each side of f(0.6 V), less one band step below it.
+* 1.04 pF inverted, 0.30 pF depleted at tt (6.2 fF/um at L 0.5). The worst
+* corner, ff_hot at 1.08 V, keeps some 70 MHz below f(0.6 V) after one band step.
 * 10 um fingers with each gate contacted at both ends: the gate's 7 Ohm/sq poly
-* gives 0.8 Ohm and a Q near 90 at 2.44 GHz, as 5 um fingers contacted at one end
+* gives 0.7 Ohm and a Q near 90 at 2.44 GHz, as 5 um fingers contacted at one end
 * would, in half as many fingers.
-xmv1 VCTRL GV1 VCTRL VCTRL sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=165.44u pd=144.76u
-xmv2 VCTRL GV2 VCTRL VCTRL sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=165.44u pd=144.76u
+xmv1 VCTRL GV1 VCTRL VCTRL sg13_lv_pmos w=170u l=0.5u ng=17 as=30.6p ad=30.6p ps=186.12u pd=186.12u
+xmv2 VCTRL GV2 VCTRL VCTRL sg13_lv_pmos w=170u l=0.5u ng=17 as=30.6p ad=30.6p ps=186.12u pd=186.12u
 
 * gate coupling, bottom plate on the gate side
-* 4.5 pF, 5x the largest varactor capacitance
-xcv1 TP GV1 cap_cmim w=55u l=55u
-xcv2 TN GV2 cap_cmim w=55u l=55u
+* 5.4 pF, 5x the largest varactor capacitance
+xcv1 TP GV1 cap_cmim w=60u l=60u
+xcv2 TN GV2 cap_cmim w=60u l=60u
 
 * gate bias at VBV
 * 5 kOhm: about 4% of the tank loss, and 27 ns with the coupling cap, so the gates
