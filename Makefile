@@ -69,5 +69,5 @@ crossing-%: rtl
 	mkdir -p $(BUILD)/crossings
 	for corner in $(CROSSINGS); do \
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 \
-	    > $(BUILD)/crossings/$*.$$corner.log 2>&1 || echo "$* at $$corner failed, see $(BUILD)/crossings/$*.$$corner.log"; \
+	    > $(BUILD)/crossings/$*.$$corner.log 2>&1 || echo "$* at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$*.$$corner.log"; \
 	done

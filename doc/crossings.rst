@@ -1,0 +1,158 @@
+Crossings of the specification's ranges
+=======================================
+
+The sign-off corners pair slow transistors with low supply and worst-case
+passives, and fast transistors with high supply and best-case passives. The
+specification's ranges also allow the crossings of those pairings, so each
+block's shortest bench was run once at three of them, outside CI, with
+``make crossings``. Its configuration, ``crossings/crossings.toml``, includes
+``signoff/vco.toml`` (so the tank is the extracted layout and the tail and
+prescaler are schematics) and adds these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors, capacitors
+     - what it crosses
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+     - fast passives against slow transistors
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+     - fast and hot at the low supply
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+     - slow passives against fast transistors
+
+Each figure below comes from ``signoff sim crossings/crossings.toml BENCH
+--corner CORNER --samples 0``, which ``make crossings`` runs for amp, startup,
+presc, supply and cal at each corner. Because ``signoff/vco.toml`` holds rows
+at 1.08 V, the same command also ran every bench at ff_hot_wcs with 1.08 V,
+which is a fourth crossing (slow passives, fast and hot transistors, low
+supply), and those figures are listed as ff_hot_wcs at 1.08 V.
+
+Results
+-------
+
+The first runs were made at commit 72061f0. The amp bench failed at
+ss_cold_bcs there, because ngspice found no operating point in band 0 at
+1.0 V (see below), and its figures are from a second run after the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - ss_cold_bcs
+     - ff_hot_low
+     - ff_hot_wcs
+     - ff_hot_wcs at 1.08 V
+   * - amp: vpk_min (at least 0.4 V)
+     - 0.590 V
+     - 0.553 V
+     - 0.554 V
+     - 0.516 V
+   * - amp: stress_v (at most 1.5 V)
+     - 1.194 V
+     - 1.096 V
+     - 1.339 V
+     - 1.101 V
+   * - amp: vsd_tail_min
+     - 0.265 V
+     - 0.391 V
+     - 0.593 V
+     - 0.372 V
+   * - startup: t90_ns (at most 100 ns)
+     - 6.7 ns
+     - 8.7 ns
+     - 8.8 ns
+     - 9.8 ns
+   * - presc: div_ratio, 2.0 to 3.0 GHz (7.99 to 8.01)
+     - 7.9997
+     - 7.9998 to 7.9999
+     - 7.9995 to 7.9996
+     - 7.9994 to 7.9995
+   * - supply: i_ma (at most 6 mA at tt)
+     - 2.01 mA
+     - 2.17 mA
+     - 2.39 mA
+     - not run
+   * - cal: done
+     - 1
+     - 1
+     - 1
+     - not run
+   * - cal: band chosen, f(0.6 V)
+     - 11, 2.442 GHz
+     - 9, 2.427 GHz
+     - 5, 2.447 GHz
+     - not run
+   * - cal: f_lo_ghz (at most 2.40 GHz)
+     - 2.3715 GHz
+     - **2.4042 GHz, missed**
+     - 2.3686 GHz
+     - not run
+   * - cal: f_hi_ghz (at least 2.48 GHz)
+     - 2.5163 GHz
+     - 2.5493 GHz
+     - 2.5038 GHz
+     - not run
+   * - cal: span_up_mhz (at least 60 MHz)
+     - 96.3 MHz
+     - 129.3 MHz
+     - 83.8 MHz
+     - not run
+   * - cal: span_down_net_mhz (at least 60 MHz)
+     - 88.5 MHz
+     - **55.8 MHz, missed**
+     - 91.4 MHz
+     - not run
+   * - cal: count_error (at most 1 count)
+     - 0.10
+     - 0.67
+     - 0.66
+     - not run
+
+Every block works at every crossing, and every row but two is met.
+
+Operating point at ss_cold_bcs
+------------------------------
+
+The amp bench starts each run from ngspice's operating point. At
+ss_cold_bcs, in band 0 at 1.0 V, gmin and source stepping both failed and the
+run stopped. The extracted tank leaves the bodies of its rppd and rhigh
+resistors as floating nodes, since LVS does not compare them. Both
+configurations now set ``rshunt=1e12``, a 1 TOhm resistor from every node to
+ground, which gives those nodes a path and loads no real node. The rerun
+converged and met both rows. The same whole sign-off run had also noted that
+amp and startup reached their operating points only through ngspice's
+transient fallback at the standard corners.
+
+Lower span at ff_hot and 1.08 V
+-------------------------------
+
+At ff_hot_low the chosen band (code 9, 2.427 GHz at 0.6 V) tunes 129 MHz up
+but only 79 MHz down, and one band step (23 MHz) less leaves 56 MHz against
+the project's 60 MHz, so the specification's lower band edge, taken at the
+plan's highest landing, reads 2.404 GHz. At ff_hot with 1.32 V the same
+figures are 65.6 MHz and 2.3945 GHz. The supply moves the lower span through
+the tank's amplitude and the tail's headroom, while the varactor's C-V step
+sits low at ff because the replica's reference is an rppd drop, which is at
+its smallest with bcs resistors.
+
+ff_hot at 1.08 V is a case that a corner and a supply can place, so it is kept
+as rows of ``signoff/vco.toml`` (amplitude, start-up, prescaler, both band
+edges and the lower span, each with ``at = {vdd = 1.08}`` at ff_hot). The
+mend is in the note on the varactor's lower span at low supply.
