@@ -125,7 +125,8 @@ ss_cold_bcs there, because ngspice found no operating point in band 0 at
      - 0.66
      - not run
 
-Every block works at every crossing, and every row but two is met.
+Every block works at every crossing. Every row but two is met, and those two
+were mended as described below.
 
 Operating point at ss_cold_bcs
 ------------------------------
@@ -146,13 +147,24 @@ Lower span at ff_hot and 1.08 V
 At ff_hot_low the chosen band (code 9, 2.427 GHz at 0.6 V) tunes 129 MHz up
 but only 79 MHz down, and one band step (23 MHz) less leaves 56 MHz against
 the project's 60 MHz, so the specification's lower band edge, taken at the
-plan's highest landing, reads 2.404 GHz. At ff_hot with 1.32 V the same
-figures are 65.6 MHz and 2.3945 GHz. The supply moves the lower span through
+plan's highest landing, reads 2.404 GHz. In the whole sign-off run of
+``.ci/run`` at the same commit, ff_hot with 1.32 V read 65.6 MHz and
+2.3945 GHz. The supply moves the lower span through
 the tank's amplitude and the tail's headroom, while the varactor's C-V step
 sits low at ff because the replica's reference is an rppd drop, which is at
 its smallest with bcs resistors.
 
+The varactor pair was widened from 140 to 170 um and the fixed capacitor pair
+trimmed to keep the codes central (the note on the varactor's short span at
+ff_hot with a 1.08 V supply gives the cause and the runs). After the change,
+``signoff sim crossings/crossings.toml cal --corner ff_hot_low`` chose band 8
+and read span_down_net_mhz 72.2 and f_lo_ghz 2.3878.
+
 ff_hot at 1.08 V is a case that a corner and a supply can place, so it is kept
 as rows of ``signoff/vco.toml`` (amplitude, start-up, prescaler, both band
-edges and the lower span, each with ``at = {vdd = 1.08}`` at ff_hot). The
-mend is in the note on the varactor's lower span at low supply.
+edges and the lower span, each with ``at = {vdd = 1.08}`` at ff_hot). In the
+run of ``.ci/run`` at commit bd693d1 they read 0.548 V, 8.7 ns, 7.9998 to
+7.9999, 2.388 and 2.582 GHz, and 72 MHz, all met.
+
+The other crossings were not run again after the wider varactor, which only
+adds tuning on both sides. Their cal figures above are from the narrower pair.

@@ -36,7 +36,7 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .subckt vco_bank TP TN B0 B1 B2 B3 VDD VSS
 
 * fixed part
-* 0.34 pF puts code 0 near 2.70 GHz at tt with the coil's 3.5 nH. Two halves face
+* 0.34 pF keeps the calibrated codes near the middle (6 to 9 over the corners). Two halves face
 * opposite ways, so each side carries one bottom plate.
 xcfp TP TN cap_cmim w=10.7u l=10.7u
 xcfn TN TP cap_cmim w=10.7u l=10.7u

@@ -17,7 +17,7 @@ xcv1 TP GV1 cap_cmim w=60u l=60u
 xcv2 TN GV2 cap_cmim w=60u l=60u
 
 * gate bias at VBV
-* 5 kOhm: about 4% of the tank loss, and 27 ns with the coupling cap, so the gates
+* 5 kOhm: about 4% of the tank loss, and 32 ns with the coupling cap, so the gates
 * follow a control step or the tank's common-mode step at start-up
 xrv1 GV1 VBV VSS rppd w=0.5u l=9.5u
 xrv2 GV2 VBV VSS rppd w=0.5u l=9.5u

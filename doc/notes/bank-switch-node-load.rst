@@ -29,5 +29,5 @@ loads the node with 9.2 fF of body capacitance and the rhigh of 0.5 x 30 um
 with 1.5 fF. The drawn node therefore carries about as much as the schematic
 did with the rppd.
 
-The schematic keeps its 2 fF until vco_tank is drawn. The extracted tank
-carries the real load, and the bands should be read from it.
+The 2 fF estimate went when vco_tank became the drawn leaf. The extracted
+tank carries the real load, and every bench now reads the bands from it.

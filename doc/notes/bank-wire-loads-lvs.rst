@@ -10,6 +10,6 @@ ideal capacitors with no drawn counterpart.
 
 Fix: the drawn bank was checked against spice/vco_bank.spice with its
 cparasitic lines left out, and the same run then matched 104 devices and 8
-ports. The loads stay in the netlist for the schematic benches. When vco_tank
-becomes the drawn leaf, every cparasitic line of vco_bank.spice (xwa, xwb,
-xwfp, xwfn and xwcm) has to go with it, or the tank's LVS fails the same way.
+ports. The loads then stayed in the netlist for the schematic benches, and
+when vco_tank became the drawn leaf the cparasitic lines of vco_core,
+vco_var and vco_bank went with it, so the tank's own LVS matches.

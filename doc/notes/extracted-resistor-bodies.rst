@@ -17,4 +17,5 @@ gmin has to hold.
 Fix: both configurations set ``rshunt=1e12`` in ``[spice] options``, 1 TOhm
 from every node to ground. The same amp run then converged and read 0.590 V
 and 1.194 V stress, and at ss_hot amp and startup read 0.515 V and 10.1 ns as
-before (``signoff sim signoff/vco.toml amp --corner ss_hot``).
+before (``signoff sim signoff/vco.toml amp --corner ss_hot``). The next whole
+run of ``.ci/run`` (commit bd693d1) no longer noted a transient fallback.

@@ -9,8 +9,8 @@ against a 40 MHz reference for 400 ns and binary-searches the bank code, so
 that the chosen band covers 2.40 to 2.48 GHz for a control voltage of 0.2 to
 1.0 V. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
-The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd
-resistors and cap_cmim capacitors. Device sizes come from gm/ID tables made by
+The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd and
+rhigh resistors and cap_cmim capacitors. Device sizes come from gm/ID tables made by
 `tables/gmid.py` and delay tables made by `tables/delay.py`. The coil is a
 lumped model written by `coil/coil.py` from the spiral's geometry.
 
@@ -20,7 +20,7 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
                VDD
                 |
    IREF ---> [vco_tail] -- VS --> PMOS sources of vco_core
-   (50 uA)      |  VBP, VBV                 IBN (prescaler bias, 100 uA)
+   (50 uA)      |  VBP, VBV (replica)       IBN (prescaler bias, 100 uA)
                 |                              |
         +------------------ vco_tank ---------|----------+
         | [vco_core]  NMOS pair DC cross-coupled          |
@@ -40,37 +40,82 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 
 ## Results
 
-All figures below come from one `signoff run signoff/vco.toml` on the
-schematic (every block on transistors with estimated wire loads, the coil as
-its generated model, the logic in d_cosim). The typical column is the tt
-corner; the worst column is the worst of the five corners, or of the four
-mismatch samples where the row has them. Nothing here is extracted yet.
+The figures below come from one `signoff run signoff/vco.toml` and one
+`signoff run signoff/vco_tank.toml`, made by `.ci/run` on a clean clone of
+commit bd693d1. In every bench the tank (core, varactors and bank) is the
+layout drawn by `layout/vco_tank.py` and extracted by signoff, with the coil
+as its generated model. The tail mirror and the prescaler are schematics with
+junction areas and estimated wire loads, and the logic runs in d_cosim. The
+typical column is the tt corner, and the worst column is the worst of the
+five corners, or of the mismatch samples where the row has them. signoff
+labels the figures of `signoff/vco.toml` "schematic" because the tail and
+prescaler are not drawn. The phase noise is an estimate from .noise and the
+coil's Q in Leeson's formula, since ngspice has no periodic noise analysis.
 
-| figure | limit | typical | worst (where) | bench |
-|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.321 GHz | 2.376 GHz (ff_hot) | cal |
-| calibrated band, highest frequency | at least 2.48 GHz | 2.578 GHz | 2.510 GHz (ss_cold) | cal |
-| band chosen, f at 0.6 V | | code 9, 2.455 GHz | codes 8 to 11 over corners | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz | 15.3 MHz | 15.3 MHz (tt) | cal |
-| calibration done with a stable code | 1 | 1 | 1 | cal |
-| count window against measured frequency | at most 1 count | 0.24 | 0.50 (tt sample 4) | cal |
-| tuning above f(0.6 V) | at least 60 MHz | 158 MHz | 90 MHz (ss_cold) | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 139 MHz | 84 MHz (ff_hot) | cal |
-| tank amplitude, peak differential | at least 0.4 V | 0.585 V | 0.508 V (ss_hot) | amp |
-| start-up from a 1 mV kick, band 15 | at most 100 ns | 8.0 ns | 10.1 ns (ss_hot) | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9996 | 7.9986 (ss_cold, 2.5 GHz) | presc |
-| core and prescaler supply current | at most 6 mA | 2.04 mA | | supply |
-| largest device gate-drain or gate-source voltage | below 1.5 V | 1.22 V | 1.34 V (ff_cold) | amp |
-| phase noise at 1 MHz, Leeson estimate (stretch) | -110 dBc/Hz | -107.3 dBc/Hz | | pnoise |
+| figure | limit | typical | worst (where) | tank | bench |
+|---|---|---|---|---|---|
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.348 GHz | 2.379 GHz (ff_hot) | extracted | cal |
+| calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.503 GHz (ss_cold) | extracted | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 3.6 MHz | | extracted | cal |
+| band chosen, f at 0.6 V | | code 8, 2.444 GHz | codes 6 to 9 over corners, 8 in every sample | extracted | cal |
+| calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted | cal |
+| count window against measured frequency | at most 1 count | 0.17 | 0.66 (ss_hot) | extracted | cal |
+| tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 83 MHz (ss_cold) | extracted | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 112 MHz | 81 MHz (ff_hot) | extracted | cal |
+| tank amplitude, peak differential | at least 0.4 V | 0.586 V | 0.512 V (ss_hot) | extracted | amp |
+| start-up from a 1 mV kick, band 15 | at most 100 ns | 7.6 ns | 10.0 ns (ss_hot) | extracted | startup |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9996 | 7.9988 (ss_cold, 2.5 GHz) | schematic | presc |
+| core and prescaler supply current | at most 6 mA at tt | 2.23 mA | | extracted | supply |
+| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.22 V | 1.34 V (ff_cold) | extracted | amp |
+| lowest frequency, ff_hot at 1.08 V | at most 2.40 GHz |  | 2.388 GHz | extracted | cal |
+| highest frequency, ff_hot at 1.08 V | at least 2.48 GHz |  | 2.582 GHz | extracted | cal |
+| tuning below f(0.6 V) less one step, ff_hot at 1.08 V | at least 60 MHz |  | 72 MHz | extracted | cal |
+| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.548 V | extracted | amp |
+| start-up, ff_hot at 1.08 V | at most 100 ns |  | 8.7 ns | extracted | startup |
+| prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 (3.0 GHz) | schematic | presc |
+| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.632 V | 0.582 V (ss_hot) | extracted | tank |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz | | extracted | pnoise |
 
 The calibration time on the model, the model's agreement with the
-transistors, the logic's bench and the flow are not built yet and are listed
-in `signoff/pending`, as are the drawn and extracted core.
+transistors, the logic's bench and reset test, and the flow are not built yet
+and are listed in `signoff/pending`. The crossings of the specification's
+ranges are recorded in `doc/crossings.rst`, and the drawn tank is shown in
+`doc/vco_tank_layout.png`.
+
+## Layout
+
+`layout/vco_tank.py` draws vco_tank from the kit's PCells, made one at a time
+by KLayout's Python and placed with gdstk, from placement tables and straight
+wires. The cell is symmetric about a vertical axis, with TP on the left and
+TN on the right. The coil lands on TopMetal2 pins at the top edge, where the
+NMOS and PMOS pairs sit in common-centroid rows with their coupling MIMs. The
+varactor pair lies below them, mirrored about the axis, and the bank fills
+the bottom, with its 30 unit MIMs in common centroid by bit inside dummies and
+each switch in the channel between its two units. VS, VBP, VBV and VCTRL leave
+by the left edge towards vco_tail, and B0 to B3, VDD and VSS by the bottom
+edge.
+
+| port | edge | meaning |
+|---|---|---|
+| TP, TN | top | tank nodes, to the coil and the prescaler |
+| VS | left | core PMOS sources and well, from the tail mirror |
+| VBP | left | core PMOS gate bias |
+| VBV | left | varactor gate bias from the replica |
+| VCTRL | left | control voltage, varactor source, drain and well |
+| B0 to B3 | bottom | band code from the calibration logic |
+| VDD, VSS | bottom | supply and substrate |
+
+`make layout` writes `build/gds/vco_tank.gds`, which is never committed.
+`signoff/vco_tank.toml` holds its DRC, LVS and a row on the tank alone, and
+`signoff/vco.toml` lists vco_tank as a drawn leaf, so every bench simulates
+the extracted cell.
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3
-with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic,
+Netgen and KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`. `make deps` installs the Python packages (pytest, numpy,
+matplotlib, gdstk and klayout), and both commands below run it first.
 
 Calibrate at typical and print the chosen band and its frequencies:
 
@@ -78,19 +123,24 @@ Calibrate at typical and print the chosen band and its frequencies:
 
 Run the tests and the whole sign-off, as CI does:
 
-    make check
+    bash .ci/run
 
-`.ci/run` installs what the project uses and then runs `make check`.
+`.ci/run` installs what the project uses and then runs `make check`, which
+builds the logic, the coil model and the layout, runs the product-code tests,
+and signs off `signoff/vco_tank.toml` and `signoff/vco.toml`. The crossings
+are a make target of their own, `make crossings`, which CI does not run.
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and is needed to run the benches at
-every corner. `signoff run signoff/vco.toml` runs every bench of the
-configuration at typical, slow and fast corners of process, supply and
-temperature, with fixed-seed mismatch samples at typical, and holds each
-figure to the specification. Only a run whose last line reads `SIGNOFF PASS`
-is signed off. Until then the open items are listed, with their reasons and
-figures, in `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool, and the project needs it to run
+the benches at every corner and to check the drawn tank.
+`signoff run signoff/vco.toml` runs every bench of the configuration at
+typical, slow and fast corners of process, supply and temperature, with
+fixed-seed mismatch samples at typical, and holds each figure to the
+specification. `signoff run signoff/vco_tank.toml` runs DRC and LVS of the
+drawn tank and its own row. Both run the planted faults. Only a run whose last
+line reads `SIGNOFF PASS` is signed off. Until then the open items are listed,
+with their reasons and figures, in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -101,6 +151,8 @@ figures, in `signoff/pending`, which CI prints.
 | `rtl/` | the calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice decks, command benches and their measurement code |
 | `tables/` | gm/ID and delay table generators and the tables |
-| `signoff/` | the sign-off configuration, the locked rows and corners, and the open items |
+| `layout/` | the layout script of the drawn tank |
+| `signoff/` | the sign-off configurations, the locked rows and corners, and the open items |
+| `crossings/` | the configuration of the crossing runs |
 | `tests/` | tests of the product code; inputs in `tests/cases/` |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the design review table, the crossings, the layout picture and notes on design failures |
