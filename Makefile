@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all deps rtl coil tables test cal signoff check clean crossings
+.PHONY: all deps rtl models coil tables test cal signoff check clean crossings flow
 
-all: rtl coil layout
+all: rtl models coil layout
 
 # Python packages the scripts, layout and tests import
 deps:
@@ -18,6 +18,13 @@ rtl: $(BUILD)/rtl/vco_cal_cosim.vvp
 $(BUILD)/rtl/vco_cal_cosim.vvp: rtl/vco_cal.sv rtl/vco_cal_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s vco_cal_cosim -o $@ $^
+
+# Verilog-A tank model for ngspice
+models: $(BUILD)/models/vco_tank.osdi
+
+$(BUILD)/models/vco_tank.osdi: models/vco_tank.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # coil model, committed with its generator
 coil: coil/coil.spice
@@ -44,7 +51,11 @@ test: rtl
 cal: deps rtl
 	signoff sim signoff/vco.toml cal --corner $(CORNER) --samples 0
 
-signoff: rtl layout
+# calibration logic through the kit's stock OpenROAD flow, about a CPU minute
+flow:
+	signoff sim signoff/vco.toml flow --corner tt --samples 0
+
+signoff: rtl models layout
 	signoff run signoff/vco_tank.toml
 	signoff run signoff/vco.toml
 

@@ -15,17 +15,13 @@ ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/rtl/vco_cal_cosim.vvp"
 CONTROLS = (0.2, 0.4, 0.8, 1.0)
 TARGET_HZ = 2.44e9
-CAL_SAVE_S = 1.7e-6
+CAL_SAVE_S = 1.15e-6
 HOLD_S = 2.3e-6
 READ_S = 25e-9
 # A level after a long jump dwells longer: the varactor gates and VBV each
 # take some 30 ns to follow a control step.
 DWELLS_S = (110e-9, 60e-9, 130e-9, 60e-9)
 CAL_STOP_S = HOLD_S + sum(DWELLS_S)
-TUNE_STOP_S = 300e-9
-TUNE_WINDOW_S = (260e-9, 300e-9)
-SWITCH_S = 200e-9
-BEFORE_SWITCH_S = (160e-9, 200e-9)
 
 # KLU runs these transients some 17% faster than the default solver, with the
 # same figures to 0.02 MHz on the extracted tank at tt. It is kept out of the
@@ -93,35 +89,6 @@ wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window)
 .end
 """
 
-# The tank's common mode drops about 0.1 V as it starts, and the varactor
-# gates take some 100 ns to recover from it, so a run from the operating
-# point is read only after that.
-TUNE_DECK = """* cal: band {band} at control {control} V, {corner}
-.include {header}
-.include {netlist}
-{levels}
-{solver}
-vsup SUP 0 {vdd}
-rsup SUP VDD 0.2
-iref IREF 0 50u
-rref IREF 0 1meg
-vctl CTL 0 {control}
-rctl CTL VCTRL 1k
-{bits}
-xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
-cdiv DIV 0 5f
-ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(tp) v(tn)
-tran 10p {stop} 150n
-wrdata {name}.txt v(tp) v(tn)
-.endc
-.end
-"""
-
 CAL_NAMES = ["v(tp)", "v(tn)", "v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)", "v(done)", "v(busy)", "v(window)",
              "v(c7)", "v(c6)", "v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
 
@@ -161,6 +128,31 @@ def control_wave(edge_s=2e-9):
     return " ".join(f"{time * 1e9:.6g}n {level:g}" for time, level in points)
 
 
+def window_frequency(time, difference, start, stop):
+    """Frequency over one count window. Both halves must agree, so a tank that stops fails."""
+    centre = (start + stop) / 2
+    halves = [measure.frequency(time, difference, start, centre), measure.frequency(time, difference, centre, stop)]
+    whole = measure.frequency(time, difference, start, stop)
+    if abs(halves[0] - halves[1]) > 1e-3 * whole:
+        raise measure.MeasureError(f"the window at {start * 1e9:.0f} ns does not hold one steady frequency")
+    return whole
+
+
+def count_windows(columns, vdd):
+    """Each whole count window in the saved run: [(start, stop, code)]."""
+    time = columns["time"]
+    band_names = ["v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)"]
+    opens = measure.crossings(time, columns["v(window)"], vdd / 2, rising=True)
+    closes = measure.crossings(time, columns["v(window)"], vdd / 2, rising=False)
+    windows = []
+    for start in opens:
+        later = closes[closes > start]
+        if len(later):
+            middle = int(np.searchsorted(time, (start + later[0]) / 2))
+            windows.append((start, later[0], word(columns, band_names, middle, vdd)))
+    return windows
+
+
 def calibration(columns, vdd):
     """Band, done, count, the count-window check and f(0.6 V) from the calibration run."""
     time = columns["time"]
@@ -179,17 +171,15 @@ def calibration(columns, vdd):
     band = word(columns, band_names, last, vdd)
     stable = len(bands) == 1 and columns["v(done)"][last] > vdd / 2 and columns["v(busy)"][last] < vdd / 2
     difference = columns["v(tp)"] - columns["v(tn)"]
-    opens = measure.crossings(time, columns["v(window)"], vdd / 2, rising=True)
-    closes = measure.crossings(time, columns["v(window)"], vdd / 2, rising=False)
-    if len(opens) == 0 or len(closes) == 0 or closes[-1] < opens[-1]:
+    windows = count_windows(columns, vdd)
+    if not windows:
         raise measure.MeasureError("no whole count window in the calibration run")
-    window_hz = measure.frequency(time, difference, opens[-1], closes[-1])
     count = word(columns, count_names, last, vdd)
     return {
         "done": int(stable),
         "band": band,
         "count": count,
-        "count_error": measure.count_error(count, window_hz),
+        "count_error": measure.count_error(count, measure.frequency(time, difference, *windows[-1][:2])),
         "f_mid": measure.frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
     }
 
@@ -200,38 +190,24 @@ def stepped(columns):
     return {control: measure.frequency(columns["time"], difference, start, stop) for control, start, stop in steps()}
 
 
-def bits(band, vdd, then=None):
-    """Band code through the driver resistance, switching to code then at SWITCH_S if given."""
-    lines = []
-    for bit in range(4):
-        level = vdd if band >> bit & 1 else 0
-        if then is None:
-            source = f"{level}"
-        else:
-            later = vdd if then >> bit & 1 else 0
-            source = f"pwl(0 {level} {SWITCH_S * 1e9:g}n {level} {SWITCH_S * 1e9 + 0.1:g}n {later})"
-        lines.append(f"vb{bit} BD{bit} 0 {source}\nrb{bit} BD{bit} B{bit} 2k")
-    return "\n".join(lines)
+def search_step(columns, vdd):
+    """Frequency step between the codes of the search's last two count windows.
 
-
-def tune_run(folder, settings, band, control, then=None):
-    """Differential tank voltage of one band at one control voltage, from the operating point."""
-    name = f"tune_{band}_{control}" if then is None else f"step_{band}_{then}"
-    run(folder, name, TUNE_DECK.format(band=band, control=control, bits=bits(band, settings["vdd"], then), name=name,
-                                       stop=f"{TUNE_STOP_S * 1e9:g}n", **settings))
-    columns = measure.read_wrdata(folder / f"{name}.txt", ["v(tp)", "v(tn)"])
-    return columns["time"], columns["v(tp)"] - columns["v(tn)"]
-
-
-def switched_step(time, difference):
-    """Frequency step across the band switch of one run: before it, and once settled after it."""
-    return abs(measure.frequency(time, difference, *TUNE_WINDOW_S) - measure.frequency(time, difference, *BEFORE_SWITCH_S))
-
-
-def band_step(folder, settings, band):
-    """Frequency step to the neighbour band at 0.6 V, both bands in one run."""
-    neighbour = band + 1 if band < 15 else band - 1
-    return switched_step(*tune_run(folder, settings, band, 0.6, then=neighbour))
+    The bit 1 trial runs with bit 0 clear and the bit 0 trial with it set, on
+    the same upper bits, and bit 1 is either kept or dropped in between. So the
+    two windows always hold neighbouring codes, one of them the chosen band or
+    next to it, and each window is 400 ns of one code at 0.6 V.
+    """
+    windows = count_windows(columns, vdd)
+    if len(windows) < 2:
+        raise measure.MeasureError(f"{len(windows)} whole count windows saved, two needed for the band step")
+    (first_start, first_stop, first_code), (second_start, second_stop, second_code) = windows[-2:]
+    if abs(first_code - second_code) != 1:
+        raise measure.MeasureError(f"the last two windows ran codes {first_code} and {second_code}, not neighbours")
+    difference = columns["v(tp)"] - columns["v(tn)"]
+    first = window_frequency(columns["time"], difference, first_start, first_stop)
+    second = window_frequency(columns["time"], difference, second_start, second_stop)
+    return abs(first - second)
 
 
 def main():
@@ -256,7 +232,7 @@ def main():
         return 0
     band = result["band"]
     tuning = {0.6: result["f_mid"], **stepped(columns)}
-    step = band_step(folder, settings, band)
+    step = search_step(columns, vdd)
     edges = measure.band_edges(tuning, step)
     kvco = measure.kvco(tuning)
 

@@ -5,7 +5,8 @@
 // from the MSB. Each trial bit settles for 1 cycle, the div domain counts
 // prescaler edges over a 16-cycle window, and the count takes 2 cycles to come
 // across. A bit is kept when the count is at least 122 (2.44 GHz), because a
-// higher code lowers the frequency.
+// higher code lowers the frequency. The edge counter is cleared from the clk
+// domain before every window, so a window without DIV edges reads zero.
 
 module vco_cal (
     input  logic       clk,
@@ -39,6 +40,7 @@ module vco_cal (
     logic [3:0] trial;
     logic [3:0] code;
     logic       window;
+    logic       clear;
     logic [7:0] edges;
 
     // cal_en synchroniser and edge detect
@@ -66,6 +68,7 @@ module vco_cal (
             trial  <= 4'b0000;
             code   <= 4'b0000;
             window <= 1'b0;
+            clear  <= 1'b0;
             count  <= 8'd0;
             done   <= 1'b0;
             busy   <= 1'b0;
@@ -75,6 +78,7 @@ module vco_cal (
             trial  <= 4'b1000;
             code   <= 4'b0000;
             window <= 1'b0;
+            clear  <= 1'b0;
             done   <= 1'b0;
             busy   <= 1'b1;
         end else begin
@@ -84,6 +88,7 @@ module vco_cal (
                         state <= Settle;
                         timer <= 4'(SettleCycles - 1);
                         code  <= code | trial;
+                        clear <= 1'b1;
                     end else begin
                         timer <= timer - 4'd1;
                     end
@@ -93,6 +98,7 @@ module vco_cal (
                         state  <= Counting;
                         timer  <= 4'(WindowCycles - 1);
                         window <= 1'b1;
+                        clear  <= 1'b0;
                     end else begin
                         timer <= timer - 4'd1;
                     end
@@ -122,6 +128,7 @@ module vco_cal (
                             timer <= 4'(SettleCycles - 1);
                             trial <= trial >> 1;
                             code  <= kept | (trial >> 1);
+                            clear <= 1'b1;
                         end
                     end else begin
                         timer <= timer - 4'd1;
@@ -136,23 +143,25 @@ module vco_cal (
     assign band = manual ? band_in : code;
 
     // Prescaler edge counter (div domain)
+    // clear comes from a flop and is released by the clk edge that opens the
+    // window. Its release is asynchronous to div, but edges and window_sync[1]
+    // then load the values they already hold, and window_sync[0] is the
+    // synchroniser's first stage anyway.
+    logic       counter_rst_n;
     logic [1:0] window_sync;
-    logic       window_seen;
 
-    always_ff @(posedge div or negedge rst_n) begin
-        if (!rst_n) begin
+    assign counter_rst_n = rst_n & ~clear;
+
+    always_ff @(posedge div or negedge counter_rst_n) begin
+        if (!counter_rst_n) begin
             window_sync <= 2'b00;
-            window_seen <= 1'b0;
             edges       <= 8'd0;
         end else begin
             window_sync <= {window_sync[0], window};
-            window_seen <= window_sync[1];
 
-            // The opening edge counts as the first one, so a 400 ns window
-            // at 305 MHz reads 122 rather than 121.
-            if (window_sync[1] && !window_seen)
-                edges <= 8'd1;
-            else if (window_sync[1] && edges != 8'hff)
+            // The edge that first sees the window open counts as one, so a
+            // 400 ns window at 305 MHz reads 122 rather than 121.
+            if (window_sync[1] && edges != 8'hff)
                 edges <= edges + 8'd1;
         end
     end

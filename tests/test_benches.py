@@ -139,28 +139,46 @@ def test_steps_read_the_end_of_their_own_level():
     assert cal.levels()[-1][2] == pytest.approx(cal.CAL_STOP_S)
 
 
-def test_bits_drive_each_pin():
-    text = cal.bits(0b0101, VDD)
-    assert "vb0 BD0 0 1.2" in text and "vb1 BD1 0 0" in text and "vb2 BD2 0 1.2" in text and "vb3 BD3 0 0" in text
+def search_windows(codes, frequencies):
+    """The saved part of a search: two count windows, each at its own code and frequency."""
+    time = np.arange(cal.CAL_SAVE_S, 2.2e-6, 20e-12)
+    spans = [(1.25e-6, 1.65e-6), (1.725e-6, 2.125e-6)]
+    frequency = np.full_like(time, frequencies[-1])
+    band = np.full(time.shape, codes[-1])
+    window = np.zeros_like(time)
+    for (start, stop), code, hz in zip(spans, codes, frequencies):
+        # the code changes a clock cycle ahead of its window
+        inside = (time >= start - 25e-9) & (time < stop)
+        frequency[inside], band[inside] = hz, code
+        window[(time >= start) & (time < stop)] = VDD
+    half = 0.3 * np.sin(2 * np.pi * np.cumsum(frequency) * 20e-12)
+    columns = {"time": time, "v(tp)": 0.5 + half, "v(tn)": 0.5 - half, "v(window)": window}
+    for bit in range(4):
+        columns[f"v(bl{bit})"] = VDD * (band >> bit & 1)
+    return columns
 
 
-def test_bits_switch_to_the_neighbour():
-    lines = cal.bits(0b0111, VDD, then=0b1000).splitlines()
-    switch = f"{cal.SWITCH_S * 1e9:g}n"
-    assert lines[0] == f"vb0 BD0 0 pwl(0 1.2 {switch} 1.2 {cal.SWITCH_S * 1e9 + 0.1:g}n 0)"
-    assert lines[6] == f"vb3 BD3 0 pwl(0 0 {switch} 0 {cal.SWITCH_S * 1e9 + 0.1:g}n 1.2)"
+@pytest.mark.parametrize("codes, frequencies", [((6, 7), (2.465e9, 2.44e9)), ((8, 7), (2.415e9, 2.44e9))])
+def test_search_step_from_either_order(codes, frequencies):
+    assert cal.search_step(search_windows(codes, frequencies), VDD) == pytest.approx(25e6, rel=1e-3)
 
 
-@pytest.mark.parametrize("before, after", [(2.45e9, 2.42e9), (2.42e9, 2.45e9)])
-def test_switched_step_in_either_direction(before, after):
-    time = np.arange(0, cal.TUNE_STOP_S, 10e-12)
-    frequency = np.where(time < cal.SWITCH_S, before, after)
-    difference = 0.5 * np.sin(2 * np.pi * np.cumsum(frequency) * 10e-12)
-    assert cal.switched_step(time, difference) == pytest.approx(30e6, rel=0.01)
-
-
-def test_switched_step_refuses_a_tank_that_stops():
-    time = np.arange(0, cal.TUNE_STOP_S, 10e-12)
-    difference = np.where(time < cal.SWITCH_S, 0.5 * np.sin(2 * np.pi * 2.44e9 * time), 0.0)
+def test_search_step_refuses_codes_that_are_not_neighbours():
     with pytest.raises(measure.MeasureError):
-        cal.switched_step(time, difference)
+        cal.search_step(search_windows((5, 7), (2.49e9, 2.44e9)), VDD)
+
+
+def test_search_step_needs_two_windows():
+    columns = search_windows((6, 7), (2.47e9, 2.44e9))
+    columns["v(window)"] = np.where(columns["time"] < 1.7e-6, 0.0, columns["v(window)"])
+    with pytest.raises(measure.MeasureError):
+        cal.search_step(columns, VDD)
+
+
+def test_search_step_refuses_a_tank_that_stops():
+    columns = search_windows((6, 7), (2.47e9, 2.44e9))
+    stopped = columns["time"] > 1.8e-6
+    columns["v(tp)"] = np.where(stopped, 0.5, columns["v(tp)"])
+    columns["v(tn)"] = np.where(stopped, 0.5, columns["v(tn)"])
+    with pytest.raises(measure.MeasureError):
+        cal.search_step(columns, VDD)

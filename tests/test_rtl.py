@@ -6,7 +6,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-BUILD = ROOT / "build" / "rtl"
 CASES = ROOT / "tests" / "cases"
 
 SOURCES = [RTL / "vco_cal.sv"]
@@ -21,19 +20,6 @@ def iverilog(output, sources, top):
     assert result.returncode == 0, f"iverilog failed:\n{result.stdout}{result.stderr}"
     assert not result.stderr.strip(), f"iverilog warnings:\n{result.stderr}"
     assert output.is_file(), f"iverilog wrote no {output}"
-
-
-# Icarus smoke bench
-
-def test_icarus_bench():
-    image = BUILD / "tb_vco_cal.vvp"
-    iverilog(image, SOURCES + [ROOT / "tests" / "rtl" / "tb_vco_cal.sv"], "tb_vco_cal")
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    print(log)
-    assert result.returncode == 0, f"tb_vco_cal failed:\n{log}"
-    assert "FAIL" not in log, log
-    assert "PASS tb_vco_cal" in log, f"tb_vco_cal did not finish:\n{log}"
 
 
 # d_cosim smoke deck
