@@ -35,7 +35,7 @@ module vco_tank_model (tp, tn, vctrl, b0, b1, b2, b3);
     parameter real v_logic = 0.6;
     parameter real w_logic = 0.03 from (0:inf);
 
-    real v, i_cm, on0, on1, on2, on3, c_tank, g_tank, varactor;
+    real v, i_cm, charge, on0, on1, on2, on3, c_tank, g_tank, varactor;
 
     analog begin
         v = V(tp, tn);
@@ -52,19 +52,22 @@ module vco_tank_model (tp, tn, vctrl, b0, b1, b2, b3);
         // the large-signal capacitance that the fit bench measures.
         varactor = 0.5 * c_var * (1 + tanh((V(vctrl) - v_var) / w_var));
 
-        // The junction and gate capacitance of the core and varactors rises
-        // with the swing. c_swing v^2 adds c_swing A^2 / 4 to the first
-        // harmonic's capacitance at amplitude A, which is what the fit
-        // bench sees between its two drive amplitudes.
-        c_tank = c_fixed + c_bit0 * on0 + c_bit1 * on1 + c_bit2 * on2 + c_bit3 * on3 + varactor + c_swing * v * v;
+        c_tank = c_fixed + c_bit0 * on0 + c_bit1 * on1 + c_bit2 * on2 + c_bit3 * on3 + varactor;
+
         g_tank = g_loss + g_bit0 * on0 + g_bit1 * on1 + g_bit2 * on2 + g_bit3 * on3;
 
+        // The junction and gate capacitance of the core and varactors rises
+        // with the swing. A charge c_swing v^3 / 3 adds c_swing A^2 / 4 to
+        // the first harmonic's capacitance at amplitude A, which is what the
+        // fit bench sees between its two drive amplitudes.
+        charge = c_tank * v + c_swing * v * v * v / 3;
+
         // The cross-coupled pairs steer the tail current through the tank:
-        // -gm for small v, and the whole tail current either way once the
-        // pairs switch. For a large amplitude A the first harmonic of the
-        // current is (4/pi) i_tail, so the tank settles where
-        // (4/pi) i_tail / A equals its own and the coil's loss.
-        I(tp, tn) <+ c_tank * ddt(v) + g_tank * v - i_tail * tanh(gm * v / i_tail);
+        // -gm for small v, and a limit either way once the pairs switch. For
+        // a large amplitude A the first harmonic of the current tends to
+        // (4/pi) i_tail, so the tank settles where (4/pi) i_tail / A equals
+        // its own and the coil's loss.
+        I(tp, tn) <+ ddt(charge) + g_tank * v - i_tail * tanh(gm * v / i_tail);
 
         // The core holds the common mode, and loads no difference.
         i_cm = (0.5 * (V(tp) + V(tn)) - v_cm) / r_cm;
