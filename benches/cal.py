@@ -94,11 +94,15 @@ CAL_NAMES = ["v(tp)", "v(tn)", "v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)", "v(done)"
 
 
 def run(folder, name, text):
-    """One ngspice run in the bench's folder. Any error fails the bench."""
+    """One ngspice run in the bench's folder. Any error fails the bench.
+
+    ngspice's notes go to stderr, unbuffered, and would otherwise land in the
+    middle of printed lines, so the two are kept apart.
+    """
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    output = (folder / f"{name}.log").read_text()
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)
+    output = (folder / f"{name}.log").read_text() + (folder / f"{name}.err").read_text()
     if done.returncode != 0 or "Error" in output or "Timestep too small" in output:
         lines = [line for line in output.splitlines() if "rror" in line or "too small" in line]
         raise RuntimeError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(lines[:3])}")

@@ -37,6 +37,36 @@ wrdata core_noise.txt onoise_spectrum
 .end
 """
 
+# The tank's common mode drops about 0.1 V as it starts, and the varactor
+# gates take some 100 ns to recover from it, so the carrier is read only
+# after that.
+CARRIER_DECK = """* pnoise: band {band} at 0.6 V, {corner}
+.include {header}
+.include {netlist}
+{levels}
+{solver}
+vsup SUP 0 {vdd}
+rsup SUP VDD 0.2
+iref IREF 0 50u
+rref IREF 0 1meg
+vctl CTL 0 0.6
+rctl CTL VCTRL 1k
+{bits}
+xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+cdiv DIV 0 5f
+ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+tran 10p 300n 150n
+wrdata carrier.txt v(tp) v(tn)
+.endc
+.end
+"""
+CARRIER_WINDOW_S = (260e-9, 300e-9)
+
 COIL_DECK = """* pnoise: coil admittance at the carrier
 .include {header}
 xcoil TP TN 0 coil
@@ -47,6 +77,11 @@ print real(1/(v(tp)-v(tn))) imag(1/(v(tp)-v(tn)))
 .endc
 .end
 """
+
+
+def bits(band, vdd):
+    """Band code through the driver resistance."""
+    return "\n".join(f"vb{bit} BD{bit} 0 {vdd if band >> bit & 1 else 0}\nrb{bit} BD{bit} B{bit} 2k" for bit in range(4))
 
 
 def spectrum(path):
@@ -81,9 +116,11 @@ def main():
                 "levels": cal.UPPER_LEVELS.format(root=cal.ROOT), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
                 "vdd": vdd, "solver": cal.SOLVER}
 
-    time, difference = cal.tune_run(folder, settings, BAND, 0.6)
-    carrier = measure.frequency(time, difference, *cal.TUNE_WINDOW_S)
-    amplitude = measure.amplitude(time, difference, *cal.TUNE_WINDOW_S)
+    cal.run(folder, "carrier", CARRIER_DECK.format(band=BAND, bits=bits(BAND, vdd), **settings))
+    columns = measure.read_wrdata(folder / "carrier.txt", ["v(tp)", "v(tn)"])
+    time, difference = columns["time"], columns["v(tp)"] - columns["v(tn)"]
+    carrier = measure.frequency(time, difference, *CARRIER_WINDOW_S)
+    amplitude = measure.amplitude(time, difference, *CARRIER_WINDOW_S)
 
     cal.run(folder, "coil", COIL_DECK.format(frequency=carrier, **settings))
     found = re.findall(r"(?m)^(real|imag)\S*\s*=\s*(\S+)", (folder / "coil.log").read_text())
@@ -97,7 +134,7 @@ def main():
     # short-circuit noise at the carrier against the coil's parallel loss, the
     # 1/f corner is where the 1/f line through the lowest frequency meets that
     # level, and the coil's Q stands in for the loaded Q.
-    cal.run(folder, "noise", NOISE_DECK.format(bits=cal.bits(BAND, vdd), **settings))
+    cal.run(folder, "noise", NOISE_DECK.format(bits=bits(BAND, vdd), **settings))
     points = spectrum(folder / "core_noise.txt")
     white = min(points, key=lambda point: abs(math.log(point[0] / carrier)))[1]
     tank = math.sqrt(4 * BOLTZMANN * temperature_k / loss_ohm)

@@ -130,14 +130,19 @@ class ModelError(RuntimeError):
 
 
 def run(folder, name, text):
-    """One ngspice run in the bench's folder. Any error fails the bench."""
+    """One ngspice run in the bench's folder, returning what it printed. Any error fails the bench.
+
+    ngspice's notes go to stderr, unbuffered, and would otherwise land in the
+    middle of the lines that echo results, so the two are kept apart.
+    """
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)
     output = (folder / f"{name}.log").read_text()
-    if done.returncode != 0 or "Error" in output or "Timestep too small" in output:
-        lines = [line for line in output.splitlines() if "rror" in line or "too small" in line]
+    everything = output + (folder / f"{name}.err").read_text()
+    if done.returncode != 0 or "Error" in everything or "Timestep too small" in everything:
+        lines = [line for line in everything.splitlines() if "rror" in line or "too small" in line]
         raise ModelError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(lines[:3])}")
     return output
 
