@@ -82,3 +82,44 @@ crossing-%: rtl
 	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 \
 	    > $(BUILD)/crossings/$*.$$corner.log 2>&1 || echo "$* at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$*.$$corner.log"; \
 	done
+
+# datasheet data and plots, outside CI
+# The sweep runs calmodel at tt over the fixed-seed mismatch samples that
+# mismatch/mismatch.toml asks for. A missed row or a failed run does not stop
+# the target, because the collector records every run with its status.
+DATASHEET ?= $(BUILD)/datasheet
+DATASHEET_JOBS ?= 3
+
+.PHONY: mismatch datasheet-points datasheet-model datasheet-data plots
+
+mismatch: rtl models layout
+	rm -rf $(DATASHEET)/mismatch
+	mkdir -p $(DATASHEET)
+	signoff sim mismatch/mismatch.toml calmodel --corner tt -j $(DATASHEET_JOBS) --out $(DATASHEET)/mismatch \
+	  > $(DATASHEET)/mismatch.log 2>&1 || echo "mismatch: a row missed or a run failed, see $(DATASHEET)/mismatch.log"
+	$(PYTHON) doc/datasheet_data.py mismatch $(DATASHEET)/mismatch/spec/calmodel
+
+# transistor points at tt; cal at the nominal supply only, so its low-supply rows add no run
+datasheet-points: rtl models layout
+	rm -rf $(DATASHEET)/modelfit $(DATASHEET)/cal
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/vco.toml modelfit --corner tt --samples 0 --out $(DATASHEET)/modelfit \
+	  > $(DATASHEET)/modelfit.log 2>&1 || echo "modelfit: a row missed or a run failed, see $(DATASHEET)/modelfit.log"
+	signoff sim signoff/vco.toml cal --corner tt --samples 0 --at vdd=1.2 --out $(DATASHEET)/cal \
+	  > $(DATASHEET)/cal.log 2>&1 || echo "cal: a row missed or a run failed, see $(DATASHEET)/cal.log"
+	$(PYTHON) doc/datasheet_data.py points $(DATASHEET)/modelfit/spec/modelfit/tt $(DATASHEET)/cal/spec/cal/tt_vdd_1.2
+
+# model curves and calibration trace from the sweep's nominal run
+datasheet-model: models
+	$(PYTHON) doc/model_curves.py $(DATASHEET)/mismatch/spec/calmodel/tt --work $(DATASHEET)/curves -j $(DATASHEET_JOBS)
+	$(PYTHON) doc/datasheet_data.py trace $(DATASHEET)/mismatch/spec/calmodel/tt
+
+# one step at a time, so that no more than DATASHEET_JOBS cores are busy
+datasheet-data:
+	$(MAKE) mismatch
+	$(MAKE) datasheet-points
+	$(MAKE) datasheet-model
+
+# plots from doc/data alone
+plots:
+	$(PYTHON) doc/plots.py

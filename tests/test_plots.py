@@ -70,6 +70,8 @@ def test_failed_runs_are_kept_in_the_table(tmp_path):
     run_folder(tmp_path, "tt_sample_4", None, seed=4)
     rows = data.collect(tmp_path, 2.5, 5)
     assert [row["status"] for row in rows] == ["met", "failed", "missed", "missed", "failed", "failed"]
+    assert rows[1]["reason"].startswith("crashed: ")
+    assert rows[1]["seed"] == 1
     assert rows[5]["reason"] == "no run folder"
 
     path = tmp_path / "mismatch.csv"
@@ -114,13 +116,14 @@ def test_trace_reads_code_and_frequency_per_bin():
     rows = data.trace(columns, VDD, 100e-9)
     assert [row["code"] for row in rows] == [0, 0, 9, 9]
     assert [row["done"] for row in rows] == [0, 0, 1, 1]
+    assert [row["enable"] for row in rows] == [0, 0, 0, 0]
     assert rows[0]["f_ghz"] == pytest.approx(2.6, rel=1e-3)
     assert rows[3]["f_ghz"] == pytest.approx(2.4, rel=1e-3)
 
 
 def test_trace_fails_on_a_short_run():
     time = np.linspace(0, 40e-9, 100)
-    columns = {name: np.zeros_like(time) for name in ["v(tp)", "v(tn)", "v(done)", *data.calmodel.BAND_NAMES]}
+    columns = {name: np.zeros_like(time) for name in ["v(tp)", "v(tn)", "v(done)", "v(en)", *data.calmodel.BAND_NAMES]}
     with pytest.raises(data.DataError):
         data.trace({"time": time, **columns}, VDD, 100e-9)
 
@@ -145,7 +148,7 @@ def test_kvco_of_a_straight_curve():
 def test_band_counts_are_in_band_order(swap):
     rows = [{"status": "met", "done": 1, "band": 9}, {"status": "met", "done": 1, "band": 8},
             {"status": "met", "done": 1, "band": 9}, {"status": "failed", "done": "", "band": ""}]
-    counts = plots.band_counts(rows[::-1] if swap else rows)
+    counts = data.band_counts(rows[::-1] if swap else rows)
     assert list(counts.items()) == [(8, 1), (9, 2)]
 
 
