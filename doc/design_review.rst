@@ -4,7 +4,7 @@ Design review
 Before design, concrete cases were worked through the plan at its worst
 corner, and each fault found is kept here with the test or run that now covers
 it. Unless a row says otherwise, figures are from the run of ``.ci/run`` on a
-clean clone of commit bd693d1, whose ``signoff run signoff/vco.toml``
+clean clone of commit 11ae166, whose ``signoff run signoff/vco.toml``
 simulates the drawn tank extracted, with the coil model, and the tail and
 prescaler as schematics with estimated wire loads.
 
@@ -71,8 +71,8 @@ prescaler as schematics with estimated wire loads.
      - moderate
      - The search waits 8 CLK40 cycles after cal_en and settles 1 cycle a
        bit, 84 cycles (2.10 us) in all.
-     - cal raises cal_en at power-up at every corner; the Icarus smoke test
-       checks the 87 cycles from cal_en to done. The cal run calibrates from
+     - cal raises cal_en at power-up at every corner; the logic bench
+       checks the 87 cycles from cal_en to done on every search. The cal run calibrates from
        power-up at every corner and sample, with f(0.6 V) at most 22 MHz
        from 2.44 GHz (ss_hot).
    * - SR1
@@ -95,58 +95,75 @@ prescaler as schematics with estimated wire loads.
        nine of them push CI far past 30 minutes.
      - serious
      - cal takes its tuning points inside the calibration run (the control
-       steps through 0.2, 0.4, 0.8 and 1.0 V after done) plus one run for
-       the neighbour band's step, and solves with KLU. The core, varactors
+       steps through 0.2, 0.4, 0.8 and 1.0 V after done) and the band step
+       from the search's own windows, and solves with KLU. The core, varactors
        and bank switches are drawn with as few fingers as gate resistance
        allows (varactor gates contacted at both ends), so the extracted tank
        holds 101 MOS against 206 in the first count.
      - One extracted cal run at ss_cold took 18.0 min (1078 s CPU) on the
-       first layout, with 138 MOS fingers and before KLU. In the run of
-       ``.ci/run`` a cal run on the final tank took 13 to 14 min of CPU for
-       its calibration and 1.4 min for the step run, and all benches of both
-       configurations summed 200 min of CPU (cal 149, presc 20, amp 11, the
-       planted converter fault 9, startup 6, supply, pnoise and the tank
-       bench 4), about 5% over the 190 min budgeted for a CI machine with
-       2 cores. The run took 42 min on 8 cores, partly shared with other
-       simulations.
+       first layout, with 138 MOS fingers and before KLU. cal now takes the
+       neighbour band's step from the search's own last two count windows,
+       which always run neighbouring codes, so the separate step run is gone
+       (25.51 MHz at tt, against 25.46 MHz from the old run). In the run of
+       ``.ci/run`` at 11ae166 the benches of both configurations summed
+       168 min of CPU: cal 111, presc 18, amp 9, the planted converter fault
+       7, startup 5, the planted fixed-pair fault 5, calmodel 5, modelfit 5,
+       supply, pnoise, the tank bench and the flow 4. The run took 31 min
+       on 8 cores.
    * - DR8
      - Once the tank is extracted, its netlists only feed LVS, so a circuit
        fault planted there never reaches a simulation.
      - serious
      - The circuit fault goes into presc_c2c, which stays schematic. The
-       layout fault patches ``layout/vco_tank.py`` and is rebuilt with
-       ``make layout``.
-     - The faults check of both configurations in CI.
-       ``tests/faults/presc_c2c_narrow_pmos.patch`` is caught by the
-       prescaler row at ss_cold (div_ratio 7.899 at 2.5 GHz and 164, a lower
-       bound with DIV stopped, at 3.0 GHz), and
-       ``tests/faults/tank_unit_wrong_bit.patch`` by lvs.
+       layout fault patches ``layout/vco_tank.py``, and the fault that moves
+       the model patches ``spice/vco_bank.spice`` and the layout script
+       together, each rebuilt with ``make layout``.
+     - The faults check of both configurations in CI, which caught all four
+       at 11ae166. ``tests/faults/presc_c2c_narrow_pmos.patch`` is caught by
+       the prescaler row at ss_cold, ``tests/faults/tank_unit_wrong_bit.patch``
+       by lvs, and the fixed-pair fault by cal_settle (DR9).
    * - DR9
      - Calibration absorbs a fault that only shifts the tank, so a fault that
        moves the model must move it beyond the bank's reach at every corner.
      - serious
-     - The model's planted fault leaves out the fixed capacitor pair.
-     - Not built yet. The Verilog-A model, its calmodel bench and the fault
-       are listed in ``signoff/pending``.
+     - The planted model fault leaves the fixed capacitor pair (0.34 pF
+       across the tank) out of both the bank's netlist and the layout
+       script, so LVS still matches and the extracted tank carries it.
+     - ``tests/faults/tank_fixed_pair_left_out.patch``, rebuilt with
+       ``make layout`` and caught by cal_settle on the model. In a trial run
+       at every corner the search ended in band 15 at 2.59 to 2.65 GHz, 148 to
+       211 MHz from 2.44 GHz, and calmodel printed its run length, 2.55 us.
+       In the run of ``.ci/run`` at 11ae166 the fault was caught at all five
+       corners: band 15 at 2.588 to 2.652 GHz, settle_us 2.55 us.
    * - DR10
      - A model tank of the coil's 3.476 nH and the blocks' capacitance runs
        1.9 to 2.7% high, because the coil model carries about 51 fF of its
        own.
      - serious
-     - The model deck includes ``coil/coil.spice``, and the tank's
-       capacitance and conductance come from the extracted vco_tank as a
-       whole, driven at TP and TN at the oscillation amplitude.
-     - Not built yet. The calmodel and modelfit benches are listed in
-       ``signoff/pending``.
+     - The model decks include ``coil/coil.spice``. The tank's capacitance
+       and conductance come from the extracted vco_tank as a whole, biased
+       from vco_tail with the prescaler as its load, driven at TP and TN by
+       a sine at the oscillation amplitude, from the first-harmonic current.
+     - modelfit compares the model with the extracted transistors in all 16
+       bands at 0.6 V. In the run of ``.ci/run`` at 11ae166 the worst band differed by
+       0.121% (band 15), and cal_settle read 2.170 us at every corner with
+       bands 6 to 10.
    * - DR11
      - vco_cal clears its edge counter only on a DIV edge, so a stopped DIV
        leaves a stale count that every later trial trusts.
      - moderate
-     - The count is to be cleared from the reference domain before each
-       window, and a window with no DIV edge read as zero.
-     - Not built yet. The logic is unchanged, and its bench, which stops DIV
-       in the middle of a search, is listed in ``signoff/pending``.
-
+     - The counter and its window synchroniser are reset from the reference
+       domain during the settle cycle before each window, so a window with
+       no DIV edge reads zero.
+     - The logic bench (``benches/vco_cal_tb.sv``) stops DIV after the
+       first trial, in the middle of the second window and for a whole
+       search. Stopped after the first trial, the counts read 124, 0, 0 and
+       0. Stopped in the second window, that window reads 60 and the later
+       ones 0. Stopped throughout, every window reads 0. Each search ends
+       done on cycle 84, at code 8, 8 and 0. The logic before the repair
+       fails exactly these checks and ends at code 15. logic_bench and logic_reset read zero failures and zero
+       unknown outputs, and the planted keep-bit fault
+       (``tests/faults/cal_keep_off_by_one.patch``) gives 368 failures.
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the
 first landing.

@@ -42,22 +42,25 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 
 The figures below come from one `signoff run signoff/vco.toml` and one
 `signoff run signoff/vco_tank.toml`, made by `.ci/run` on a clean clone of
-commit bd693d1. In every bench the tank (core, varactors and bank) is the
-layout drawn by `layout/vco_tank.py` and extracted by signoff, with the coil
+commit 11ae166, which ended `SIGNOFF PASS` for both. In every bench the tank
+(core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
+extracted by signoff, with the coil
 as its generated model. The tail mirror and the prescaler are schematics with
 junction areas and estimated wire loads, and the logic runs in d_cosim. The
 typical column is the tt corner, and the worst column is the worst of the
 five corners, or of the mismatch samples where the row has them. signoff
 labels the figures of `signoff/vco.toml` "schematic" because the tail and
-prescaler are not drawn. The phase noise is an estimate from .noise and the
-coil's Q in Leeson's formula, since ngspice has no periodic noise analysis.
+prescaler are not drawn. The model rows come from the Verilog-A model, whose
+parameters each run derives from the extracted tank at its own corner. The
+logic rows come from Icarus and the flow rows from the routed logic. The
+phase noise is an estimate from .noise and the coil's Q in Leeson's formula,
+since ngspice has no periodic noise analysis, and its stretch goal is missed.
 
 | figure | limit | typical | worst (where) | tank | bench |
 |---|---|---|---|---|---|
 | calibrated band, lowest frequency | at most 2.40 GHz | 2.348 GHz | 2.379 GHz (ff_hot) | extracted | cal |
 | calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.503 GHz (ss_cold) | extracted | cal |
 | f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 3.6 MHz | | extracted | cal |
-| band chosen, f at 0.6 V | | code 8, 2.444 GHz | codes 6 to 9 over corners, 8 in every sample | extracted | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted | cal |
 | count window against measured frequency | at most 1 count | 0.17 | 0.66 (ss_hot) | extracted | cal |
 | tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 83 MHz (ss_cold) | extracted | cal |
@@ -67,20 +70,52 @@ coil's Q in Leeson's formula, since ngspice has no periodic noise analysis.
 | prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9996 | 7.9988 (ss_cold, 2.5 GHz) | schematic | presc |
 | core and prescaler supply current | at most 6 mA at tt | 2.23 mA | | extracted | supply |
 | largest device gate-drain or gate-source voltage | at most 1.5 V | 1.22 V | 1.34 V (ff_cold) | extracted | amp |
-| lowest frequency, ff_hot at 1.08 V | at most 2.40 GHz |  | 2.388 GHz | extracted | cal |
+| lowest frequency, ff_hot at 1.08 V | at most 2.40 GHz |  | 2.387 GHz | extracted | cal |
 | highest frequency, ff_hot at 1.08 V | at least 2.48 GHz |  | 2.582 GHz | extracted | cal |
-| tuning below f(0.6 V) less one step, ff_hot at 1.08 V | at least 60 MHz |  | 72 MHz | extracted | cal |
+| tuning below f(0.6 V) less one step, ff_hot at 1.08 V | at least 60 MHz |  | 73 MHz | extracted | cal |
 | tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.548 V | extracted | amp |
 | start-up, ff_hot at 1.08 V | at most 100 ns |  | 8.7 ns | extracted | startup |
 | prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 (3.0 GHz) | schematic | presc |
+| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 10 | extracted, model | calmodel |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.121% (band 15) | | extracted, model | modelfit |
+| logic testbench, failed checks | 0 | 0 | | RTL | logic |
+| reset test, unknown outputs | 0 | 0 | | RTL | logic |
+| OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
+| worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
 | tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.632 V | 0.582 V (ss_hot) | extracted | tank |
 | phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz | | extracted | pnoise |
 
-The calibration time on the model, the model's agreement with the
-transistors, the logic's bench and reset test, and the flow are not built yet
-and are listed in `signoff/pending`. The crossings of the specification's
-ranges are recorded in `doc/crossings.rst`, and the drawn tank is shown in
-`doc/vco_tank_layout.png`.
+The datasheet, `doc/datasheet.md`, adds the model's figures over mismatch
+and its plots. The crossings of the specification's ranges are recorded in
+`doc/crossings.rst`, and the drawn tank is shown in `doc/vco_tank_layout.png`.
+
+## Model
+
+`models/vco_tank.va` is a behavioural tank for ngspice, compiled by OpenVAF
+(`make models`). Between TP and TN it holds a capacitance set by the band
+code and VCTRL, which rises with the square of the swing, a loss, and the
+core as a current i_limit tanh(gm v / i_limit). It uses ddt and smooth
+functions only. Its parameters are not stored anywhere: calmodel and modelfit
+derive them at their own corner and sample from the extracted vco_tank,
+biased from vco_tail and loaded by the prescaler, in three runs. An AC run
+gives the capacitance and conductance of every code at the operating point,
+a short transient finds the tank's common mode under drive, and a transient
+driven at TP and TN by a sine at the oscillation amplitude gives the
+varactor's large-signal curve and two amplitudes from the first-harmonic
+current. The model decks include the coil model, whose own 51 fF a bare
+inductor would lose, and drive the logic through a comparator bridge on TP
+and an XSPICE divide-by-8.
+
+## Logic
+
+`rtl/vco_cal.sv` is checked by a self-checking Icarus testbench around a
+behavioural VCO (`benches/vco_cal_tb.sv`) and a reset test that fails on any
+unknown output (`benches/vco_cal_reset_tb.sv`), both run by the logic bench.
+The flow bench runs the kit's stock OpenROAD flow on it with the files in
+`flow/` (clk at 40 MHz, div at 375 MHz, both library corners), and times the
+routed design at the slow and fast corners with a 5% derate. The density and
+fill rules of the platform's DRC deck are left out, because they are met by
+the chip's own fill and not by a 122 um block.
 
 ## Layout
 
@@ -112,9 +147,10 @@ the extracted cell.
 
 ## Getting started
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic,
-Netgen and KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`. `make deps` installs the Python packages (pytest, numpy,
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus
+Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`,
+Magic, Netgen and KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`. `make deps` installs the Python packages (pytest, numpy,
 matplotlib, gdstk and klayout), and both commands below run it first.
 
 Calibrate at typical and print the chosen band and its frequencies:
@@ -126,9 +162,13 @@ Run the tests and the whole sign-off, as CI does:
     bash .ci/run
 
 `.ci/run` installs what the project uses and then runs `make check`, which
-builds the logic, the coil model and the layout, runs the product-code tests,
-and signs off `signoff/vco_tank.toml` and `signoff/vco.toml`. The crossings
-are a make target of their own, `make crossings`, which CI does not run.
+builds the logic, the Verilog-A model, the coil model and the layout, runs
+the product-code tests, and signs off `signoff/vco_tank.toml` and
+`signoff/vco.toml`. Longer runs are make targets of their own, which CI does
+not run: `make crossings` for the crossings of the specification's ranges,
+`make datasheet-data` for the model's mismatch sweep and the datasheet's
+tables in `doc/data/`, and `make plots` for the datasheet's plots from those
+tables. `make flow` runs the logic through the OpenROAD flow alone.
 
 ## Sign-off
 
@@ -149,10 +189,13 @@ with their reasons and figures, in `signoff/pending`, which CI prints.
 | `spice/` | one subcircuit a block, and the top level `vco` |
 | `coil/` | the coil generator, its geometry and the generated model |
 | `rtl/` | the calibration logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, command benches and their measurement code |
+| `models/` | the Verilog-A tank model |
+| `flow/` | the OpenROAD flow's configuration and constraints for the logic |
+| `benches/` | ngspice decks, command benches, the logic's testbenches and their measurement code |
 | `tables/` | gm/ID and delay table generators and the tables |
 | `layout/` | the layout script of the drawn tank |
 | `signoff/` | the sign-off configurations, the locked rows and corners, and the open items |
 | `crossings/` | the configuration of the crossing runs |
-| `tests/` | tests of the product code; inputs in `tests/cases/` |
-| `doc/` | the design review table, the crossings, the layout picture and notes on design failures |
+| `mismatch/` | the configuration of the model's mismatch sweep |
+| `tests/` | tests of the product code; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its tables, plots and their generators, the design review table, the crossings and notes on design failures |

@@ -1,0 +1,153 @@
+# amrod-tank datasheet
+
+amrod-tank is a 2.4 GHz LC voltage-controlled oscillator with start-up band
+calibration, delivered as hard IP for a low-power transceiver on IHP SG13G2.
+A complementary cross-coupled core drives a tank made of a TopMetal2 coil, a
+PMOS varactor pair and a 4-bit binary MIM bank. A divide-by-8 prescaler
+drives the calibration logic, which counts the divided clock against a 40 MHz
+reference and binary-searches the bank code after `cal_en` rises. In the
+chosen band the oscillator covers 2.40 to 2.48 GHz for a control voltage of
+0.2 to 1.0 V. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C and
+uses sg13_lv devices only.
+
+The core, varactors and bank form the drawn cell vco_tank. The tail mirror,
+the prescaler and the coil model are delivered as netlists, and the logic
+as synthesisable SystemVerilog that goes through the kit's stock OpenROAD
+flow.
+
+## Pins
+
+The analog top level is the subcircuit `vco` in `spice/vco.spice`.
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, substrate at VSS |
+| IREF | in | 50 uA reference current, sunk from the IP |
+| VCTRL | in | control voltage, 0.2 to 1.0 V, higher is lower frequency |
+| B0 to B3 | in | band code from `band[3:0]`, higher is lower frequency |
+| TP, TN | out | tank nodes, to the coil and the prescaler |
+| DIV | out | prescaler output, f/8, to the logic's `div` |
+
+The calibration logic is `vco_cal` in `rtl/vco_cal.sv`.
+
+| port | direction | description |
+|---|---|---|
+| clk | in | 40 MHz reference |
+| rst_n | in | asynchronous reset, active low |
+| cal_en | in | a rising edge starts a calibration |
+| div | in | prescaler output |
+| manual, band_in[3:0] | in | manual band mode, `band` follows `band_in` |
+| band[3:0] | out | bank code, to B0 to B3 |
+| done, busy | out | calibration state |
+| count[7:0] | out | the last window's count |
+
+## Operation
+
+After `cal_en` rises the logic waits 8 reference cycles for the tank to
+start, then tries the bank bits from the MSB. Each trial settles for one
+cycle, counts DIV over a 16-cycle (400 ns) window and takes 2 cycles to bring
+the count across to the reference domain. A bit is kept when the count is at
+least 122, which is 2.44 GHz, so the search ends 87 cycles after the `cal_en`
+edge, 84 of them in the search itself. The counter is cleared from the
+reference domain before every window, so a window without DIV edges reads
+zero. The control voltage must be held at 0.6 V during the search. Once done
+is asserted the band holds until the next `cal_en` edge or reset.
+
+A count of 121 or 122 depends on the phase of DIV against the reference, so
+the calibrated f(0.6 V) lands anywhere from about 2.42 GHz to 2.46 GHz plus
+one band step (25 to 33 MHz). The band-edge figures below are taken at the
+worse of these landings.
+
+## Results
+
+Every figure below comes from the run of `.ci/run` on a clean clone of
+commit 11ae166, whose `signoff run signoff/vco.toml` and
+`signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`. "Extracted
+layout" means the drawn vco_tank extracted, with the coil model, and the tail
+and prescaler as schematics with estimated wire loads. "Schematic" means
+the prescaler bench, which has no tank. The typical column is tt, and the
+worst column is the worst of the five corners, or of the mismatch samples
+where the row has them.
+
+| figure | limit | typical | worst (where) | origin | bench |
+|---|---|---|---|---|---|
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.348 GHz | 2.379 GHz (ff_hot) | extracted layout | cal |
+| calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.503 GHz (ss_cold) | extracted layout | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 3.6 MHz | | extracted layout | cal |
+| calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted layout | cal |
+| count window against measured frequency | at most 1 count | 0.17 | 0.66 (ss_hot) | extracted layout | cal |
+| tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 83 MHz (ss_cold) | extracted layout | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 112 MHz | 81 MHz (ff_hot) | extracted layout | cal |
+| tank amplitude, peak differential | at least 0.4 V | 0.586 V | 0.512 V (ss_hot) | extracted layout | amp |
+| start-up from a 1 mV kick, band 15 | at most 100 ns | 7.6 ns | 10.0 ns (ss_hot) | extracted layout | startup |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9996 | 7.9988 (ss_cold, 2.5 GHz) | schematic | presc |
+| core and prescaler supply current | at most 6 mA at tt | 2.23 mA | | extracted layout | supply |
+| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.22 V | 1.34 V (ff_cold) | extracted layout | amp |
+| lowest frequency, ff_hot at 1.08 V | at most 2.40 GHz |  | 2.387 GHz | extracted layout | cal |
+| highest frequency, ff_hot at 1.08 V | at least 2.48 GHz |  | 2.582 GHz | extracted layout | cal |
+| tuning below f(0.6 V) less one step, ff_hot at 1.08 V | at least 60 MHz |  | 73 MHz | extracted layout | cal |
+| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.548 V | extracted layout | amp |
+| start-up, ff_hot at 1.08 V | at most 100 ns |  | 8.7 ns | extracted layout | startup |
+| prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 (3.0 GHz) | schematic | presc |
+| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 10 | model, from the extracted tank | calmodel |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.121% (band 15) | | model, from the extracted tank | modelfit |
+| logic testbench, failed checks | 0 | 0 | | RTL | logic |
+| reset test, unknown outputs | 0 | 0 | | RTL | logic |
+| OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
+| worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
+| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.632 V | 0.582 V (ss_hot) | extracted layout | tank |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz | | extracted layout | pnoise |
+
+## From the model
+
+The model is the Verilog-A tank in `models/vco_tank.va`, with the coil model,
+an XSPICE divide-by-8 and the logic in d_cosim. Its parameters come from the
+extracted vco_tank at the same corner and sample: capacitance per bit and the
+varactor's large-signal curve from a sine drive at the oscillation amplitude,
+a swing term from two drive amplitudes, and the core's gm, current limit and
+loss from the operating point and both amplitudes. In all 16 bands at 0.6 V
+the model agrees with the extracted transistors within 0.121% at tt (worst in band 15, run at 11ae166).
+
+The figures below are from `make mismatch` (calmodel at tt, nominal and 20
+fixed-seed mismatch samples), recorded in `doc/data/mismatch.csv` at commit
+5195136 with the datasheet scripts not yet committed. All 21 runs settled in
+2.170 us.
+
+| figure | nominal | over the 20 samples |
+|---|---|---|
+| band chosen | 8 | 8 in 18 samples, 9 in 2 |
+| f(0.6 V) - 2.44 GHz at the reset code 0, before calibration | +248.6 MHz | +242 to +257 MHz |
+| f(0.6 V) - 2.44 GHz at code 8, before calibration | +4.4 MHz | +0.4 to +10.9 MHz |
+| f(0.6 V) - 2.44 GHz after calibration | +4.3 MHz | -15.8 to +9.2 MHz |
+| KVCO in the calibrated band, 0.2 to 1.0 V | 100 to 521 MHz/V | 89 to 534 MHz/V |
+
+In samples 12 and 20 code 8 ran 10.6 and 10.9 MHz above 2.44 GHz but read
+below 122 counts in its window, so the search went on to band 9, which lands
+15.8 MHz low. The binary search keeps the last band at or above 2.44 GHz by
+count, not the nearest one. KVCO peaks near 0.65 V, where the varactors turn
+from depletion to inversion.
+
+![Tuning curves of the 16 bands on the model, with the extracted points](vco_tuning.png)
+
+![KVCO in the calibrated band against VCTRL](vco_kvco.png)
+
+![Calibration trace on the model at tt](vco_cal_trace.png)
+
+![Frequency error before and after calibration, and the band chosen, over mismatch](vco_cal_mismatch.png)
+
+## Layout
+
+![vco_tank](vco_tank_layout.png)
+
+The drawn cell is 38,038 um2. TP and TN leave by the top edge on TopMetal2
+towards the coil, VS, VBP, VBV and VCTRL by the left edge towards vco_tail,
+and B0 to B3, VDD and VSS by the bottom edge.
+
+## Notes
+
+- The cal bench takes 10 ps steps, at which the trapezoidal rule reads an LC
+  tank about 0.2% (5 MHz) slow. The model benches take 5 ps steps (0.05%).
+- The phase noise is a Leeson estimate from .noise and the coil's Q, because
+  ngspice has no periodic noise analysis.
+- The coil is a lumped model, not drawn. Its inductance and loss come from
+  the spiral's geometry in `coil/coil.py`.
