@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all deps rtl models coil tables test cal signoff check clean crossings flow
+.PHONY: all deps rtl models coil tables test cal calmodel signoff check clean crossings flow
 
 all: rtl models coil layout
 
@@ -47,9 +47,16 @@ $(BUILD)/gds/vco_tank.gds: layout/vco_tank.py
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# calibrate at typical and print the band and frequencies
-cal: deps rtl
-	signoff sim signoff/vco.toml cal --corner $(CORNER) --samples 0
+# Calibrate at typical and print the band and frequencies: the model with the
+# logic in about a minute, or the transistors in about ten. Both run at the
+# nominal supply and reference alone, leaving out the rows kept at other ones.
+NOMINAL := --samples 0 --at vdd=1.2 --at iref_tol=1
+
+calmodel: deps rtl models layout
+	signoff sim signoff/vco.toml calmodel --corner $(CORNER) $(NOMINAL)
+
+cal: deps rtl layout
+	signoff sim signoff/vco.toml cal --corner $(CORNER) $(NOMINAL)
 
 # calibration logic through the kit's stock OpenROAD flow, about a CPU minute
 flow:
@@ -68,19 +75,22 @@ check: deps all
 	signoff run signoff/vco_tank.toml
 	signoff run signoff/vco.toml
 
-# the crossings of the specification's ranges, once, outside CI
-CROSSINGS := ss_cold_bcs ff_hot_low ff_hot_wcs
+# the crossings of the specification's ranges, once, outside CI, each at its
+# own supply and the nominal reference
+CROSSINGS := ss_cold_bcs:1.08 ff_hot_low:1.08 ff_hot_wcs:1.32
 CROSSING_BENCHES := amp startup presc supply cal
 
-crossings: rtl $(CROSSING_BENCHES:%=crossing-%)
+crossings: rtl models layout $(CROSSING_BENCHES:%=crossing-%)
 	grep -h "^row" $(BUILD)/crossings/*.log
 
-# one bench at a time through the corners, since a bench's run folder is shared
-crossing-%: rtl
+# each bench through the corners in turn, each run in a folder of its own
+crossing-%: rtl models layout
 	mkdir -p $(BUILD)/crossings
-	for corner in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 \
-	    > $(BUILD)/crossings/$*.$$corner.log 2>&1 || echo "$* at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$*.$$corner.log"; \
+	for pair in $(CROSSINGS); do \
+	  corner=$${pair%%:*}; vdd=$${pair##*:}; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 --at vdd=$$vdd --at iref_tol=1 \
+	    --out $(BUILD)/crossings/$*.$$corner > $(BUILD)/crossings/$*.$$corner.log 2>&1 \
+	    || echo "$* at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$*.$$corner.log"; \
 	done
 
 # datasheet data and plots, outside CI
@@ -105,9 +115,9 @@ datasheet-points: rtl models layout
 	mkdir -p $(DATASHEET)
 	signoff sim signoff/vco.toml modelfit --corner tt --samples 0 --out $(DATASHEET)/modelfit \
 	  > $(DATASHEET)/modelfit.log 2>&1 || echo "modelfit: a row missed or a run failed, see $(DATASHEET)/modelfit.log"
-	signoff sim signoff/vco.toml cal --corner tt --samples 0 --at vdd=1.2 --out $(DATASHEET)/cal \
+	signoff sim signoff/vco.toml cal --corner tt $(NOMINAL) --out $(DATASHEET)/cal \
 	  > $(DATASHEET)/cal.log 2>&1 || echo "cal: a row missed or a run failed, see $(DATASHEET)/cal.log"
-	$(PYTHON) doc/datasheet_data.py points $(DATASHEET)/modelfit/spec/modelfit/tt $(DATASHEET)/cal/spec/cal/tt_vdd_1.2
+	$(PYTHON) doc/datasheet_data.py points $(DATASHEET)/modelfit/spec/modelfit/tt $(DATASHEET)/cal/spec/cal/tt_iref_tol_1.0_vdd_1.2
 
 # model curves and calibration trace from the sweep's nominal run
 datasheet-model: models

@@ -12,7 +12,10 @@ import measure  # noqa: E402
 
 BANDS = (0, 15)
 CONTROLS = ("0.2", "0.6", "1.0")
-WINDOW_S = (45e-9, 60e-9)
+# The varactor gates recover from the tank's common-mode step at start-up over
+# some 100 ns, so the amplitude is read after that, over two halves that must agree.
+WINDOW_S = (100e-9, 130e-9)
+STEADY = 2e-3
 
 # gate, drain, source of each tank device; one unit stands for every unit of its bit
 DEVICES = {
@@ -41,6 +44,16 @@ def stress(columns):
     return float(found[device]), device
 
 
+def steady_amplitude(time, difference, start, stop, tolerance=STEADY):
+    """Amplitude over a window whose two halves agree within tolerance, else an error."""
+    centre = (start + stop) / 2
+    halves = [measure.amplitude(time, difference, start, centre), measure.amplitude(time, difference, centre, stop)]
+    if abs(halves[1] - halves[0]) > tolerance * halves[0]:
+        raise measure.MeasureError(f"amplitude still moves from {halves[0]:.4f} to {halves[1]:.4f} V "
+                                   f"between {start * 1e9:g} and {stop * 1e9:g} ns")
+    return measure.amplitude(time, difference, start, stop)
+
+
 def figures(folder):
     amplitudes, tail_sd, pmos_sd, stresses = [], [], [], []
     for band in BANDS:
@@ -49,7 +62,7 @@ def figures(folder):
             time = columns["time"]
             inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
             difference = columns["v(tp)"] - columns["v(tn)"]
-            amplitudes.append(measure.amplitude(time, difference, *WINDOW_S))
+            amplitudes.append(steady_amplitude(time, difference, *WINDOW_S))
             common = (columns["v(tp)"] + columns["v(tn)"]) / 2
             tail_sd.append(float(np.mean(columns["v(vdd)"][inside] - columns["v(xvco.vs)"][inside])))
             pmos_sd.append(float(np.mean(columns["v(xvco.vs)"][inside] - common[inside])))

@@ -5,10 +5,17 @@ amp: tank amplitude, stress and headroom in bands 0 and 15
 
 .param band=0 vctrl=0.6
 
-* supply and reference
+* supply
 vsup SUP 0 {vdd}
 rsup SUP VDD 0.2
-iref IREF 0 50u
+
+* reference: 0.6 V across rppd, as the SoC's bias generator makes IREF, so
+* that it follows the rppd corner (50 uA at tt); iref_tol sets its tolerance
+.param iref_tol=1
+vbg BG 0 {0.6*iref_tol}
+xrbg BG BGS 0 rppd w=1u l=46.4u
+vbgs BGS 0 0
+fref IREF 0 vbgs 1
 rref IREF 0 1meg
 
 * control and band code, through source and driver impedance
@@ -42,7 +49,7 @@ foreach code 0 15
     alterparam band = $code
     alterparam vctrl = $control
     reset
-    tran 10p 60n 40n
+    tran 10p 130n 95n
     wrdata amp_{$code}_{$control}.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2) v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3) v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
   end
 end

@@ -15,13 +15,22 @@ ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build/rtl/vco_cal_cosim.vvp"
 CONTROLS = (0.2, 0.4, 0.8, 1.0)
 TARGET_HZ = 2.44e9
-CAL_SAVE_S = 1.15e-6
+CAL_SAVE_S = 0.3e-6
 HOLD_S = 2.3e-6
 READ_S = 25e-9
+STEP_PS = 15
+
+# The first trial code is read again after done, in manual mode at 0.6 V, and
+# compared with the first count window, which runs soonest after power-up.
+FIRST_CODE = 8
+DRIFT_DWELL_S = 50e-9
+DRIFT_S = DRIFT_DWELL_S + READ_S
+
 # A level after a long jump dwells longer: the varactor gates and VBV each
 # take some 30 ns to follow a control step.
 DWELLS_S = (110e-9, 60e-9, 130e-9, 60e-9)
-CAL_STOP_S = HOLD_S + sum(DWELLS_S)
+LEVELS_S = HOLD_S + DRIFT_S
+CAL_STOP_S = LEVELS_S + sum(DWELLS_S)
 
 # KLU runs these transients some 17% faster than the default solver, with the
 # same figures to 0.02 MHz on the extracted tank at tt. It is kept out of the
@@ -34,9 +43,7 @@ UPPER_LEVELS = """.include {root}/spice/presc.spice
 
 SUPPLY = """vsup SUP 0 pwl(0 0 20n {vdd})
 rsup SUP VDD 0.2
-iref IREF 0 pwl(0 0 20n 50u)
-rref IREF 0 1meg
-"""
+{reference}"""
 
 CAL_DECK = """* cal: power-up calibration at {corner}
 .include {header}
@@ -53,23 +60,25 @@ vclk CLKS 0 pulse(0 {vdd} 0 200p 200p 12.3n 25n)
 rclk CLKS CLK 50
 cclk CLK 0 5f
 
-* reset released after the ramp, calibration enabled at power-up
+* reset released after the ramp, calibration enabled at power-up, and the
+* first trial code set by hand for a while after done
 vrst RST 0 pwl(0 0 25n 0 25.2n {vdd})
 ven EN 0 pwl(0 0 30n 0 30.2n {vdd})
-vman MAN 0 0
+vman MAN 0 pwl({manual})
+vlo LO 0 0
 
 xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
 cdiv DIV 0 5f
 
 * logic: bridges with their delays set, since XSPICE's default is 1 ns
-abridge_in [CLK RST EN DIV MAN MAN MAN MAN MAN]
+abridge_in [CLK RST EN DIV MAN MAN LO LO LO]
 + [clk_d rst_d en_d div_d man_d bi3_d bi2_d bi1_d bi0_d] threshold
 .model threshold adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p
 acal [clk_d rst_d en_d div_d man_d bi3_d bi2_d bi1_d bi0_d]
-+ [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d] calibration
++ [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d fault_d] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["./vco_cal_cosim.vvp"] delay=10p
-abridge_out [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d]
-+ [BL3 BL2 BL1 BL0 DONE BUSY C7 C6 C5 C4 C3 C2 C1 C0 WINDOW] level
+abridge_out [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d fault_d]
++ [BL3 BL2 BL1 BL0 DONE BUSY C7 C6 C5 C4 C3 C2 C1 C0 WINDOW FAULT] level
 .model level dac_bridge out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=100p t_fall=100p
 
 * band code through the logic's output resistance
@@ -81,15 +90,15 @@ rb0 BL0 B0 2k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window)
+save v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(fault)
 + v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 10p {stop} {save}
-wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+tran {step} {stop} {save}
+wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(fault) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end
 """
 
-CAL_NAMES = ["v(tp)", "v(tn)", "v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)", "v(done)", "v(busy)", "v(window)",
+CAL_NAMES = ["v(tp)", "v(tn)", "v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)", "v(done)", "v(busy)", "v(window)", "v(fault)",
              "v(c7)", "v(c6)", "v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
 
 
@@ -115,7 +124,7 @@ def word(columns, names, index, vdd):
 
 def levels():
     """Each stepped control level with its start and end."""
-    ends = HOLD_S + np.cumsum(DWELLS_S)
+    ends = LEVELS_S + np.cumsum(DWELLS_S)
     return [(control, float(end - dwell), float(end)) for control, dwell, end in zip(CONTROLS, DWELLS_S, ends)]
 
 
@@ -130,6 +139,17 @@ def control_wave(edge_s=2e-9):
     for control, start, _ in levels():
         points += [(start, points[-1][1]), (start + edge_s, control)]
     return " ".join(f"{time * 1e9:.6g}n {level:g}" for time, level in points)
+
+
+def manual_wave(vdd, edge_s=0.2e-9):
+    """PWL points of the manual pin: high over the first code's read after done."""
+    points = [(0.0, 0.0), (HOLD_S, 0.0), (HOLD_S + edge_s, vdd), (LEVELS_S, vdd), (LEVELS_S + edge_s, 0.0)]
+    return " ".join(f"{time * 1e9:.6g}n {level:g}" for time, level in points)
+
+
+def tank_frequency(time, difference, start, stop):
+    """Frequency over a span, less the trapezoidal rule's error at the run's own steps."""
+    return measure.trapezoid_frequency(time, start, stop, measure.frequency(time, difference, start, stop))
 
 
 def window_frequency(time, difference, start, stop):
@@ -165,7 +185,7 @@ def calibration(columns, vdd):
     done_edges = measure.crossings(time, columns["v(done)"], vdd / 2)
     if len(done_edges) == 0:
         return {"done": 0}
-    settled = time >= done_edges[0] + 20e-9
+    settled = (time >= done_edges[0] + 20e-9) & ((time < HOLD_S) | (time > LEVELS_S + 2e-9))
     if np.count_nonzero(settled) < 10:
         raise measure.MeasureError("the calibration run ends too soon after done")
     if done_edges[0] + 60e-9 > HOLD_S:
@@ -181,17 +201,34 @@ def calibration(columns, vdd):
     count = word(columns, count_names, last, vdd)
     return {
         "done": int(stable),
+        "fault": int(columns["v(fault)"][last] > vdd / 2),
         "band": band,
         "count": count,
         "count_error": measure.count_error(count, measure.frequency(time, difference, *windows[-1][:2])),
-        "f_mid": measure.frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
+        "f_mid": tank_frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
+        "f_mid_simulated": measure.frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
     }
+
+
+def first_code(columns, vdd):
+    """Frequency of the first trial code in the first count window and by hand after done, as simulated."""
+    time = columns["time"]
+    difference = columns["v(tp)"] - columns["v(tn)"]
+    windows = count_windows(columns, vdd)
+    if not windows or windows[0][2] != FIRST_CODE or windows[0][0] > 1e-6:
+        raise measure.MeasureError(f"the first saved count window is not code {FIRST_CODE} after power-up")
+    start, stop = LEVELS_S - READ_S, LEVELS_S
+    middle = int(np.searchsorted(time, (start + stop) / 2))
+    code = word(columns, ["v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)"], middle, vdd)
+    if code != FIRST_CODE:
+        raise measure.MeasureError(f"code {code} on the bank where the manual read wants {FIRST_CODE}")
+    return measure.frequency(time, difference, *windows[0][:2]), measure.frequency(time, difference, start, stop)
 
 
 def stepped(columns):
     """Frequency at each stepped control level of the calibration run."""
     difference = columns["v(tp)"] - columns["v(tn)"]
-    return {control: measure.frequency(columns["time"], difference, start, stop) for control, start, stop in steps()}
+    return {control: tank_frequency(columns["time"], difference, start, stop) for control, start, stop in steps()}
 
 
 def search_step(columns, vdd):
@@ -211,6 +248,8 @@ def search_step(columns, vdd):
     difference = columns["v(tp)"] - columns["v(tn)"]
     first = window_frequency(columns["time"], difference, first_start, first_stop)
     second = window_frequency(columns["time"], difference, second_start, second_stop)
+    first = measure.trapezoid_frequency(columns["time"], first_start, first_stop, first)
+    second = measure.trapezoid_frequency(columns["time"], second_start, second_stop, second)
     return abs(first - second)
 
 
@@ -223,18 +262,24 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "levels": UPPER_LEVELS.format(root=ROOT), "supply": SUPPLY.format(vdd=vdd),
+                "levels": UPPER_LEVELS.format(root=ROOT), "supply": SUPPLY.format(vdd=vdd, reference=measure.reference(ramp_s=20e-9)),
                 "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "half": vdd / 2, "solver": SOLVER}
 
-    # power-up with cal_en raised, then the chosen band across the control range
+    # A half-step run, for the record of the time-step error, sets SIGNOFF_STEP_PS
+    step_ps = float(os.environ.get("SIGNOFF_STEP_PS", STEP_PS))
+
+    # power-up with cal_en raised, then the first code and the chosen band across the control range
     run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n",
-                                       control=control_wave(), **settings))
+                                       step=f"{step_ps:g}p", control=control_wave(), manual=manual_wave(vdd),
+                                       **settings))
     columns = measure.read_wrdata(folder / "cal.txt", CAL_NAMES)
     result = calibration(columns, vdd)
     print(f"done = {result['done']}")
     if not result["done"]:
         return 0
+    print(f"fault = {result['fault']}")
     band = result["band"]
+    first_window, first_late = first_code(columns, vdd)
     tuning = {0.6: result["f_mid"], **stepped(columns)}
     step = search_step(columns, vdd)
     edges = measure.band_edges(tuning, step)
@@ -254,6 +299,10 @@ def main():
         "span_down_mhz": edges["lower_span"] / 1e6,
         "span_down_net_mhz": (edges["lower_span"] - step) / 1e6,
         "step_mhz": step / 1e6,
+        "time_step_mhz": (result["f_mid"] - result["f_mid_simulated"]) / 1e6,
+        "first_window_ghz": first_window / 1e9,
+        "first_code_late_ghz": first_late / 1e9,
+        "first_window_drift_mhz": abs(first_late - first_window) / 1e6,
         "monotonic": edges["monotonic"],
         "kvco_max_mhz_v": kvco[0] / 1e6,
         "kvco_min_mhz_v": kvco[1] / 1e6,

@@ -53,9 +53,9 @@ abridge_in [CLK RST EN MAN MAN MAN MAN MAN]
 + [clk_d rst_d en_d man_d bi3_d bi2_d bi1_d bi0_d] threshold
 .model threshold adc_bridge in_low={half} in_high={half} rise_delay=10p fall_delay=10p
 acal [clk_d rst_d en_d div_d man_d bi3_d bi2_d bi1_d bi0_d]
-+ [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d] calibration
++ [b3_d b2_d b1_d b0_d done_d busy_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d window_d fault_d] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["./vco_cal_cosim.vvp"] delay=10p
-abridge_out [b3_d b2_d b1_d b0_d done_d busy_d window_d] [B3 B2 B1 B0 DONE BUSY WINDOW] level
+abridge_out [b3_d b2_d b1_d b0_d done_d busy_d window_d fault_d] [B3 B2 B1 B0 DONE BUSY WINDOW FAULT] level
 .model level dac_bridge out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=100p t_fall=100p
 
 .control
@@ -154,7 +154,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(COSIM)
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "blocks": tankmodel.BLOCKS.format(root=tankmodel.ROOT, vdd=vdd),
+                "blocks": tankmodel.BLOCKS.format(root=tankmodel.ROOT, vdd=vdd, reference=measure.reference()),
                 "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd}
 
     values, report = tankmodel.characterise(folder, settings)

@@ -1,6 +1,7 @@
 """Waveform measurements shared by the benches."""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,32 @@ COUNT_WINDOW_S = 400e-9
 DIVIDE = 8
 LANDING_LOW_HZ = 2.42e9
 LANDING_HIGH_HZ = 2.46e9
+
+
+# IREF as the SoC's bias generator makes it: a bandgap-derived 0.6 V across an
+# rppd resistor, 50 uA at tt, following the rppd corner. SIGNOFF_IREF_TOL
+# scales it to an end of its tolerance.
+REFERENCE = """vbg BG 0 {source}
+xrbg BG BGS 0 rppd w=1u l=46.4u
+vbgs BGS 0 0
+fref IREF 0 vbgs 1
+rref IREF 0 1meg
+"""
+REFERENCE_V = 0.6
+
+
+def reference(ramp_s=None, environment=None):
+    """Deck lines of the IREF source, stepped up over ramp_s when given."""
+    environment = os.environ if environment is None else environment
+    try:
+        tolerance = float(environment.get("SIGNOFF_IREF_TOL", "1"))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_IREF_TOL is not a number: {environment['SIGNOFF_IREF_TOL']!r}") from None
+    if not 0.5 < tolerance < 1.5:
+        raise MeasureError(f"SIGNOFF_IREF_TOL {tolerance} is not a tolerance factor")
+    level = REFERENCE_V * tolerance
+    source = f"pwl(0 0 {ramp_s * 1e9:g}n {level:.6g})" if ramp_s else f"{level:.6g}"
+    return REFERENCE.format(source=source)
 
 
 class MeasureError(ValueError):
@@ -60,6 +87,38 @@ def frequency(time, value, start, stop, level=0.0):
     if len(edges) < 3:
         raise MeasureError(f"only {len(edges)} rising crossings of {level} between {start:g} and {stop:g} s")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def trapezoid_frequency(time, start, stop, measured_hz):
+    """Frequency of an LC tank that the trapezoidal rule shows as measured_hz.
+
+    Over a step h the rule turns a resonance w by 2 atan(w h / 2) rather than
+    w h, so a run reads slow by about (w h)^2 / 12 (0.2% at 10 ps and 2.4 GHz).
+    We solve for the w whose phase over the run's own steps between start and
+    stop matches the measured cycles. The steps come from the saved time
+    points, which must be the simulator's own (no interpolation).
+    """
+    inside = time[(time >= start) & (time <= stop)]
+    steps = np.diff(inside)
+    steps = steps[steps > 0]
+    if len(steps) < 10:
+        raise MeasureError(f"only {len(steps)} time steps between {start:g} and {stop:g} s")
+    if measured_hz <= 0 or np.max(steps) * measured_hz > 0.1:
+        raise MeasureError(f"steps up to {np.max(steps):g} s are too long for {measured_hz:g} Hz")
+    target = 2 * math.pi * measured_hz * float(np.sum(steps))
+
+    def phase(omega):
+        return float(np.sum(2 * np.arctan(omega * steps / 2)))
+
+    low = 2 * math.pi * measured_hz
+    high = low * 1.1
+    for _ in range(60):
+        middle = (low + high) / 2
+        if phase(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / (4 * math.pi)
 
 
 def envelope(time, value):

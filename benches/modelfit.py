@@ -30,8 +30,7 @@ TRANSISTOR_DECK = """* modelfit: the VCO on transistors, every band at 0.6 V, {c
 .option klu
 vsup SUP 0 {vdd}
 rsup SUP VDD 0.2
-iref IREF 0 50u
-rref IREF 0 1meg
+{reference}
 vctl CTL 0 0.6
 rctl CTL VCTRL 1k
 {bits}
@@ -117,8 +116,8 @@ def main():
     if not tankmodel.OSDI.exists():
         sys.exit(f"modelfit.py: {tankmodel.OSDI} is missing: run `make`")
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-                "blocks": tankmodel.BLOCKS.format(root=tankmodel.ROOT, vdd=vdd),
-                "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd}
+                "blocks": tankmodel.BLOCKS.format(root=tankmodel.ROOT, vdd=vdd, reference=measure.reference()),
+                "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "reference": measure.reference()}
 
     values, _ = tankmodel.characterise(folder, settings)
     card = tankmodel.model_card(values)
@@ -127,7 +126,7 @@ def main():
     levels = schedule(FIRST_S, DWELL_S, READ_S)
     tankmodel.run(folder, "transistors", TRANSISTOR_DECK.format(
         root=tankmodel.ROOT, bits=stepped_bits(levels, vdd, "2k"), stop=f"{levels[-1][2] * 1e9:g}n",
-        **{key: settings[key] for key in ("header", "netlist", "corner", "vdd")}))
+        **{key: settings[key] for key in ("header", "netlist", "corner", "vdd", "reference")}))
     transistors = band_table(folder / "transistors.txt", levels)
 
     model_levels = schedule(MODEL_FIRST_S, MODEL_DWELL_S, MODEL_READ_S)

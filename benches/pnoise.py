@@ -20,8 +20,7 @@ NOISE_DECK = """* pnoise: short-circuit noise of the core, {corner}
 .include {netlist}
 {levels}
 vsup VDD 0 {vdd}
-iref IREF 0 50u
-rref IREF 0 1meg
+{reference}
 vctl CTL 0 dc 0.6 ac 1
 rctl CTL VCTRL 1k
 {bits}
@@ -30,9 +29,10 @@ rbn IBN 0 3k
 xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank
 rshort TP TN 1 noisy=0
 .control
-noise v(tp,tn) vctl dec 10 1k 3g
+noise v(tp,tn) vctl dec 10 1k 3g 1
 setplot noise1
 wrdata core_noise.txt onoise_spectrum
+wrdata bias_noise.txt {bias_noise}
 .endc
 .end
 """
@@ -47,8 +47,7 @@ CARRIER_DECK = """* pnoise: band {band} at 0.6 V, {corner}
 {solver}
 vsup SUP 0 {vdd}
 rsup SUP VDD 0.2
-iref IREF 0 50u
-rref IREF 0 1meg
+{reference}
 vctl CTL 0 0.6
 rctl CTL VCTRL 1k
 {bits}
@@ -93,6 +92,37 @@ def spectrum(path):
         raise measure.MeasureError(f"{path} is not a noise spectrum") from None
 
 
+def gate_bias_resistors(netlist):
+    """Instance names of the core's PMOS gate-bias resistors in the extracted vco_tank."""
+    found, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco_tank"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and "rppd" in words and words[0][0] in "xX":
+            nodes = {word.lower() for word in words[1:3]}
+            if "vbp" in nodes and nodes & {"xcore_gp1", "xcore_gp2"}:
+                found.append(words[0].lower())
+    if len(found) != 2:
+        raise measure.MeasureError(f"{len(found)} gate-bias resistors of the core found in vco_tank, not 2")
+    return found
+
+
+def density_at(path, frequency):
+    """Root sum of squares of the noise densities in a wrdata file, at the point nearest frequency."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    try:
+        values = [[float(word) for word in row] for row in rows]
+    except ValueError:
+        raise measure.MeasureError(f"{path} is not a noise spectrum") from None
+    if not values or any(len(row) % 2 for row in values):
+        raise measure.MeasureError(f"{path} holds no pairs of frequency and density")
+    row = min(values, key=lambda row: abs(math.log(row[0] / frequency)))
+    return math.sqrt(sum(density ** 2 for density in row[1::2]))
+
+
 def flicker_corner(points, white):
     """Where the 1/f line through the lowest point meets the white level."""
     frequency, density = points[0]
@@ -114,7 +144,7 @@ def main():
     temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                 "levels": cal.UPPER_LEVELS.format(root=cal.ROOT), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
-                "vdd": vdd, "solver": cal.SOLVER}
+                "vdd": vdd, "solver": cal.SOLVER, "reference": measure.reference()}
 
     cal.run(folder, "carrier", CARRIER_DECK.format(band=BAND, bits=bits(BAND, vdd), **settings))
     columns = measure.read_wrdata(folder / "carrier.txt", ["v(tp)", "v(tn)"])
@@ -134,8 +164,15 @@ def main():
     # short-circuit noise at the carrier against the coil's parallel loss, the
     # 1/f corner is where the 1/f line through the lowest frequency meets that
     # level, and the coil's Q stands in for the loaded Q.
-    cal.run(folder, "noise", NOISE_DECK.format(bits=bits(BAND, vdd), **settings))
+    # The gate-bias resistors' white noise reaches the tank through the PMOS
+    # gm below the coupling corner, so at the offsets of use it sits under the
+    # 1/f line, and we print its share there.
+    resistors = gate_bias_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    bias_noise = " ".join(f"onoise_n.xtank.{name}.nr1" for name in resistors)
+    cal.run(folder, "noise", NOISE_DECK.format(bits=bits(BAND, vdd), bias_noise=bias_noise, **settings))
     points = spectrum(folder / "core_noise.txt")
+    bias = density_at(folder / "bias_noise.txt", OFFSET_HZ)
+    total = density_at(folder / "core_noise.txt", OFFSET_HZ)
     white = min(points, key=lambda point: abs(math.log(point[0] / carrier)))[1]
     tank = math.sqrt(4 * BOLTZMANN * temperature_k / loss_ohm)
     noise_factor = 1 + white ** 2 / tank ** 2
@@ -146,6 +183,8 @@ def main():
         "l1m_dbc": leeson(noise_factor, power, carrier, quality, corner, OFFSET_HZ, temperature_k),
         "noise_factor": noise_factor,
         "flicker_corner_khz": corner / 1e3,
+        "gate_bias_share_pct": 100 * bias ** 2 / total ** 2,
+        "gate_bias_to_white": bias / white,
         "coil_q": quality,
         "carrier_ghz": carrier / 1e9,
         "vpk": amplitude,

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-WINDOW_START_S = 300e-9
+WINDOW_START_S = 120e-9
 CURRENT_CYCLES = 64
 
 

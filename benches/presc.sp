@@ -6,10 +6,17 @@ presc: divide-by-8 prescaler from power-up, tail bias from vco_tail
 
 .include spice/presc.spice
 
-* supply ramp and reference
+* supply ramp
 vsup SUP 0 pwl(0 0 20n {vdd})
 rsup SUP VDD 0.2
-iref IREF 0 pwl(0 0 20n 50u)
+
+* reference: 0.6 V across rppd, as the SoC's bias generator makes IREF, so
+* that it follows the rppd corner (50 uA at tt); iref_tol sets its tolerance
+.param iref_tol=1
+vbg BG 0 pwl(0 0 20n {0.6*iref_tol})
+xrbg BG BGS 0 rppd w=1u l=46.4u
+vbgs BGS 0 0
+fref IREF 0 vbgs 1
 rref IREF 0 1meg
 
 * tail bias, core tail loaded as the tank would
@@ -30,11 +37,11 @@ vtn SN 0 sin(0.55 0.2 {fin_ghz*1g} 0 0 180)
 rtp SP TP 270
 rtn SN TN 270
 
-* The window opens at 300 ns, when IBN is within 10% of its final value at ss.
-* vco_tail filters its mirror gate over 40 ns and starts from an off mirror.
+* The window opens at 120 ns, when IBN is within 5% of its final value at ss_cold.
+* vco_tail filters its mirror gate over some 25 ns and starts from an off mirror.
 * It holds 164 input cycles, so a divider that skips clocks still shows edges.
 .option method=gear reltol=1e-4
-.tran 10p {300n + 164/(fin_ghz*1g)}
+.tran 10p {120n + 164/(fin_ghz*1g)}
 
 * figures from the waveforms, in benches/presc.py
 .control

@@ -3,10 +3,17 @@ supply: core and prescaler supply current
 .include spice/presc.spice
 .include spice/vco.spice
 
-* supply, ramped, and reference
+* supply, ramped
 vsup SUP 0 pwl(0 0 20n {vdd})
 rsup SUP VDD 0.2
-iref IREF 0 50u
+
+* reference: 0.6 V across rppd, as the SoC's bias generator makes IREF, so
+* that it follows the rppd corner (50 uA at tt); iref_tol sets its tolerance
+.param iref_tol=1
+vbg BG 0 {0.6*iref_tol}
+xrbg BG BGS 0 rppd w=1u l=46.4u
+vbgs BGS 0 0
+fref IREF 0 vbgs 1
 rref IREF 0 1meg
 
 * control and band 8, the code logic drives from the same supply

@@ -4,20 +4,19 @@ tank: drawn tank with the coil, amplitude in band 15 at VCTRL 0.6 V
 vsup SUP 0 {vdd}
 rsup SUP VDD 0.2
 
-* tail current into VS, as the 1 mA of vco_tail's mirror.
-* The shunt is the mirror's own output capacitance (0.13 pF in vco_tail at tt)
-* with its wire. 20 kOhm keeps the DC current within 2% of 1 mA.
-itail VDD VS 1m
-rtail VDD VS 20k
-ctail VS 0 0.15p
+.include spice/vco_tail.spice
 
-* gate biases through vco_tail's resistors and filter caps
-vbp BP 0 0.25
-rbp BP VBP 10k
-cbp VBP 0 0.6p
-vbv BV 0 0.23
-rbv BV VBV 2k
-cbv VBV 0 0.6p
+* reference: 0.6 V across rppd, as the SoC's bias generator makes IREF, so
+* that it follows the rppd corner (50 uA at tt)
+vbg BG 0 0.6
+xrbg BG BGS 0 rppd w=1u l=46.4u
+vbgs BGS 0 0
+fref IREF 0 vbgs 1
+rref IREF 0 1meg
+
+* tail mirror and bias voltages, the prescaler's bias into its input resistors
+xtail IREF VS IBN VBP VBV VDD 0 vco_tail
+rbn IBN 0 3k
 
 * control and band 15, through source and driver impedance
 vctl CTL 0 0.6
@@ -40,10 +39,10 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 
 .control
 save v(tp) v(tn)
-tran 10p 60n 40n
+tran 10p 130n 95n
 let swing = v(tp) - v(tn)
-meas tran swing_max max swing from=45n to=60n
-meas tran swing_min min swing from=45n to=60n
+meas tran swing_max max swing from=100n to=130n
+meas tran swing_min min swing from=100n to=130n
 let vpk = (swing_max - swing_min) / 2
 print vpk
 .endc

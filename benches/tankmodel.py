@@ -34,8 +34,7 @@ COMMON_CYCLES = 12
 
 BLOCKS = """.include {root}/spice/presc.spice
 vsup VDD 0 {vdd}
-iref IREF 0 50u
-rref IREF 0 1meg
+{reference}
 xtail IREF VST IBN VBP VBV VDD 0 vco_tail
 vtail VST VS 0
 xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank

@@ -9,6 +9,8 @@ module vco_cal_reset_tb;
     localparam int  IdleCycles = 24;
     localparam int  SearchLimit = 100;
     localparam int  ReportLimit = 20;
+    localparam int  Threshold = 122;
+    localparam int  Reach = 3;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -20,6 +22,7 @@ module vco_cal_reset_tb;
     logic       done;
     logic       busy;
     logic [7:0] count;
+    logic       fault;
 
     vco_cal dut (.*);
 
@@ -72,8 +75,16 @@ module vco_cal_reset_tb;
             observe("done", 8'(done), (^done) === 1'bx);
             observe("busy", 8'(busy), (^busy) === 1'bx);
             observe("count", count, (^count) === 1'bx);
+            observe("fault", 8'(fault), (^fault) === 1'bx);
         end
     end
+
+    task automatic check_fault(input int index, input string when, input logic wanted);
+        if (fault !== wanted) begin
+            $display("FAIL trial %0d: fault %b %s, expected %b", index, fault, when, wanted);
+            failures++;
+        end
+    endtask
 
     // One trial
     // Every input is unknown before reset, the known values arrive while
@@ -84,6 +95,7 @@ module vco_cal_reset_tb;
         int    mode;
         int    cycles;
         string activity;
+        logic  saturated;
 
         mode = index % 3;
         watching = 1'b0;
@@ -103,9 +115,11 @@ module vco_cal_reset_tb;
         #(uniform(1.0, 40.0));
         watching = 1'b1;
         #(uniform(1.0, 60.0));
+        check_fault(index, "in reset", 1'b0);
 
         rst_n = 1'b1;
         repeat (IdleCycles) @(posedge clk);
+        check_fault(index, "before the search", 1'b0);
         if (mode == 1)
             start_div();
 
@@ -126,9 +140,16 @@ module vco_cal_reset_tb;
         repeat (4) @(posedge clk);
         cal_en = 1'b0;
         repeat (4) @(posedge clk);
+
+        // DIV runs at one rate through the search, or never, so every window
+        // reads the same count within one, and only the end codes can fault
+        saturated = (band == 4'd15 && count >= Threshold + Reach)
+                    || (band == 4'd0 && count <= Threshold - Reach);
+        check_fault(index, "after the search", mode == 2 ? 1'b1 : saturated);
+
         activity = mode == 0 ? "toggling" : mode == 1 ? "idle, then toggling" : "idle";
-        $display("trial %0d: DIV %s, band %0d, count %0d, done after %0d cycles",
-                 index, activity, band, count, cycles);
+        $display("trial %0d: DIV %s, band %0d, count %0d, fault %b, done after %0d cycles",
+                 index, activity, band, count, fault, cycles);
     endtask
 
     initial begin

@@ -9,6 +9,8 @@ module vco_cal_tb;
     localparam real StepGhz = 0.026;
     localparam real KvcoGhzPerVolt = 0.15;
     localparam int  Threshold = 122;
+    localparam int  Floor = 64;
+    localparam int  Reach = 3;
 
     // Search timing in clk cycles. cal_en rises between clk edges, and the
     // synchroniser makes the third edge after it the start edge.
@@ -28,6 +30,7 @@ module vco_cal_tb;
     logic       done;
     logic       busy;
     logic [7:0] count;
+    logic       fault;
 
     vco_cal dut (.*);
 
@@ -139,9 +142,9 @@ module vco_cal_tb;
     always @(posedge clk) begin
         #1;
         if (rst_n === 1'b1) begin
-            if ((^{band, done, busy, count}) === 1'bx)
-                fail($sformatf("unknown output band=%b done=%b busy=%b count=%b",
-                               band, done, busy, count));
+            if ((^{band, done, busy, count, fault}) === 1'bx)
+                fail($sformatf("unknown output band=%b done=%b busy=%b count=%b fault=%b",
+                               band, done, busy, count, fault));
             if (done && busy)
                 fail("done and busy both high");
         end
@@ -156,12 +159,14 @@ module vco_cal_tb;
     task automatic run_search;
         logic       done_before;
         logic       busy_before;
+        logic       fault_before;
         logic [3:0] previous;
         int         cycle;
         int         trial;
 
         done_before = done;
         busy_before = busy;
+        fault_before = fault;
         @(negedge clk) cal_en = 1'b1;
 
         cycle = 0;
@@ -172,12 +177,16 @@ module vco_cal_tb;
             #1;
             cycle++;
 
-            if (cycle < StartLatency && (done !== done_before || busy !== busy_before))
-                fail($sformatf("done or busy changed %0d cycles after cal_en", cycle));
-            if (cycle == StartLatency && !(busy && !done && band == 4'd0))
-                fail($sformatf("start edge gave busy %b done %b band %0d", busy, done, band));
+            if (cycle < StartLatency && (done !== done_before || busy !== busy_before
+                                         || fault !== fault_before))
+                fail($sformatf("done, busy or fault changed %0d cycles after cal_en", cycle));
+            if (cycle == StartLatency && !(busy && !done && !fault && band == 4'd0))
+                fail($sformatf("start edge gave busy %b done %b fault %b band %0d",
+                               busy, done, fault, band));
             if (cycle > StartLatency && !done && !busy)
                 fail("busy fell without done");
+            if (cycle >= StartLatency && !done && fault)
+                fail($sformatf("fault before done %0d cycles after cal_en", cycle));
 
             // The code may change only at the start edge, when the MSB is
             // set, and where a count is read
@@ -206,14 +215,34 @@ module vco_cal_tb;
     endtask
 
     task automatic show;
-        $display("%s: phase %.3f, code 0 at %.4f GHz, counts %0d %0d %0d %0d, band %0d",
+        $display("%s: phase %.3f, code 0 at %.4f GHz, counts %0d %0d %0d %0d, band %0d, fault %b",
                  test, div_phase, vco_ghz(0), trial_count[0], trial_count[1],
-                 trial_count[2], trial_count[3], band);
+                 trial_count[2], trial_count[3], band, fault);
+    endtask
+
+    // fault from the counts read: a window under the floor, or an end code
+    // whose last count lies Reach or more beyond the threshold
+    function automatic bit expected_fault();
+        bit low;
+
+        low = 1'b0;
+        for (int trial = 0; trial < 4; trial++)
+            if (trial_count[trial] < Floor)
+                low = 1'b1;
+        return low || (band == 4'd15 && trial_count[3] >= Threshold + Reach)
+                   || (band == 4'd0 && trial_count[3] <= Threshold - Reach);
+    endfunction
+
+    task automatic check_fault(input bit wanted);
+        if (fault !== expected_fault())
+            fail($sformatf("fault %b does not follow the counts read", fault));
+        if (fault !== wanted)
+            fail($sformatf("fault %b, expected %b", fault, wanted));
     endtask
 
     // Trial order must follow the counts read, each count must match the
     // model, and the band must be the model's answer
-    task automatic check_search;
+    task automatic check_search(input bit faulty);
         logic [3:0] trial_bit;
         logic [3:0] code;
         int         answer;
@@ -246,8 +275,18 @@ module vco_cal_tb;
                            band, window_periods(band)));
         if (count !== 8'(trial_count[3]))
             fail($sformatf("count %0d after done, last read %0d", count, trial_count[3]));
+        check_fault(faulty);
 
         show();
+    endtask
+
+    // An end code with the given number of periods
+    task automatic reach(input string name, input int code, input real periods, input bit faulty);
+        test = name;
+        place(code, periods);
+        check_search(faulty);
+        if (band !== 4'(code))
+            fail($sformatf("band %0d, expected %0d", band, code));
     endtask
 
     // Tests
@@ -271,8 +310,9 @@ module vco_cal_tb;
         // Reset
         repeat (3) @(posedge clk);
         #3;
-        if (band !== 4'd0 || done !== 1'b0 || busy !== 1'b0 || count !== 8'd0)
-            fail($sformatf("in reset band %b done %b busy %b count %b", band, done, busy, count));
+        if (band !== 4'd0 || done !== 1'b0 || busy !== 1'b0 || count !== 8'd0 || fault !== 1'b0)
+            fail($sformatf("in reset band %b done %b busy %b count %b fault %b",
+                           band, done, busy, count, fault));
         @(negedge clk) rst_n = 1'b1;
         repeat (4) @(posedge clk);
 
@@ -283,7 +323,7 @@ module vco_cal_tb;
                 test = $sformatf("band_%0d", code);
                 div_phase = choice ? 0.713 : 0.263;
                 place(code, 122.15);
-                check_search();
+                check_search(1'b0);
                 if (band !== 4'(code))
                     fail($sformatf("band %0d, expected %0d", band, code));
             end
@@ -294,7 +334,7 @@ module vco_cal_tb;
                 test = $sformatf("between_%0d_%0d", code - 1, code);
                 div_phase = halves[index];
                 place(code, 121.5);
-                check_search();
+                check_search(1'b0);
                 if (band !== 4'(div_phase < 0.5 ? code : code - 1))
                     fail($sformatf("band %0d at phase %.2f", band, div_phase));
             end
@@ -307,7 +347,7 @@ module vco_cal_tb;
                 div_phase = phases[index];
                 vctrl = controls[(index + entry) % 3];
                 place(code, 122.0);
-                check_search();
+                check_search(1'b0);
                 for (int trial = 0; trial < 4; trial++)
                     if (trial_code[trial] == code && trial_count[trial] != Threshold)
                         fail($sformatf("code %0d read %0d over exactly 122 periods", code, trial_count[trial]));
@@ -316,23 +356,18 @@ module vco_cal_tb;
             end
         vctrl = 0.6;
 
-        // Saturation at both ends, and of the count at 255
+        // Saturation at both ends, and of the count at 255. A part just out of
+        // reach reads within two counts of 122 and ends without fault, because
+        // a good code 0 or 15 can read the same.
         div_phase = 0.413;
-        test = "below_reach";
-        place(0, 120.0);
-        check_search();
-        if (band !== 4'd0)
-            fail($sformatf("band %0d, expected 0", band));
-
-        test = "above_reach";
-        place(15, 123.5);
-        check_search();
-        if (band !== 4'd15)
-            fail($sformatf("band %0d, expected 15", band));
+        reach("below_reach", 0, 120.0, 1'b1);
+        reach("just_below_reach", 0, 121.5, 1'b0);
+        reach("just_above_reach", 15, 123.5, 1'b0);
+        reach("above_reach", 15, 125.0, 1'b1);
 
         test = "count_full";
         place(15, 290.0);
-        check_search();
+        check_search(1'b1);
         if (band !== 4'd15 || count !== 8'd255)
             fail($sformatf("band %0d count %0d, expected 15 and 255", band, count));
 
@@ -345,41 +380,43 @@ module vco_cal_tb;
             repeat (StartLatency + reset_cycles[index]) @(posedge clk);
             #7.3 rst_n = 1'b0;
             #0.5;
-            if (band !== 4'd0 || done !== 1'b0 || busy !== 1'b0 || count !== 8'd0)
-                fail($sformatf("reset left band %b done %b busy %b count %b", band, done, busy, count));
+            if (band !== 4'd0 || done !== 1'b0 || busy !== 1'b0 || count !== 8'd0 || fault !== 1'b0)
+                fail($sformatf("reset left band %b done %b busy %b count %b fault %b",
+                               band, done, busy, count, fault));
             repeat (3) @(posedge clk);
             cal_en = 1'b0;
             #4.1 rst_n = 1'b1;
             repeat (12) @(posedge clk);
             #1;
-            if (band !== 4'd0 || done !== 1'b0 || busy !== 1'b0 || count !== 8'd0)
-                fail($sformatf("idle after reset with band %b done %b busy %b count %b",
-                               band, done, busy, count));
+            if (band !== 4'd0 || done !== 1'b0 || busy !== 1'b0 || count !== 8'd0 || fault !== 1'b0)
+                fail($sformatf("idle after reset with band %b done %b busy %b count %b fault %b",
+                               band, done, busy, count, fault));
             place(6, 122.4);
-            check_search();
+            check_search(1'b0);
         end
 
         // cal_en raised again after done starts a new search
         test = "again";
         div_phase = 0.617;
         place(4, 122.8);
-        check_search();
+        check_search(1'b0);
         place(13, 122.8);
-        check_search();
+        check_search(1'b0);
 
         // cal_en held high after done: no second search
         test = "held";
         place(9, 122.3);
         run_search();
+        check_fault(1'b0);
         calibrated = band;
         count_before = count;
         place(2, 122.3);
         repeat (300) begin
             @(posedge clk);
             #1;
-            if (busy || !done || band !== calibrated || count !== count_before) begin
-                fail($sformatf("cal_en held high gave busy %b done %b band %0d count %0d",
-                               busy, done, band, count));
+            if (busy || !done || fault || band !== calibrated || count !== count_before) begin
+                fail($sformatf("cal_en held high gave busy %b done %b fault %b band %0d count %0d",
+                               busy, done, fault, band, count));
                 break;
             end
         end
@@ -391,7 +428,7 @@ module vco_cal_tb;
         @(negedge clk) cal_en = 1'b1;
         repeat (StartLatency + 30) @(posedge clk);
         lower_cal_en();
-        check_search();
+        check_search(1'b0);
 
         // Manual band, then back to the calibrated code
         test = "manual";
@@ -406,8 +443,9 @@ module vco_cal_tb;
         end
         repeat (10) @(posedge clk);
         #1;
-        if (!done || busy || count !== count_before)
-            fail($sformatf("manual mode changed done %b busy %b count %0d", done, busy, count));
+        if (!done || busy || fault || count !== count_before)
+            fail($sformatf("manual mode changed done %b busy %b fault %b count %0d",
+                           done, busy, fault, count));
         @(negedge clk) manual = 1'b0;
         #1;
         if (band !== calibrated)
@@ -435,6 +473,7 @@ module vco_cal_tb;
                            trial_count[1], trial_count[2], trial_count[3], expected_count(8)));
         if (band !== 4'd8 || count !== 8'd0)
             fail($sformatf("band %0d count %0d, expected 8 and 0", band, count));
+        check_fault(1'b1);
         show();
         start_div();
 
@@ -463,8 +502,35 @@ module vco_cal_tb;
             fail($sformatf("stopped windows read %0d and %0d", trial_count[2], trial_count[3]));
         if (band !== 4'd8 || count !== 8'd0)
             fail($sformatf("band %0d count %0d, expected 8 and 0", band, count));
+        check_fault(1'b1);
         show();
         start_div();
+
+        // DIV stalled through the second window alone. Only that window reads
+        // under the floor, code 12 is dropped on it, and the search ends at
+        // code 11 with good counts in the last two windows.
+        test = "div_stalled_once";
+        div_phase = 0.353;
+        place(12, 124.0);
+        fork
+            run_search();
+            begin
+                @(posedge cal_en);
+                repeat (StartLatency + FirstTransfer) @(posedge clk);
+                #10 stop_div();
+                repeat (TrialCycles) @(posedge clk);
+                start_div();
+            end
+        join
+        lower_cal_en();
+        if (trial_count[1] != 0 || trial_count[2] != expected_count(10)
+                || trial_count[3] != expected_count(11))
+            fail($sformatf("counts %0d %0d %0d, expected 0 %0d %0d", trial_count[1], trial_count[2],
+                           trial_count[3], expected_count(10), expected_count(11)));
+        if (band !== 4'd11)
+            fail($sformatf("band %0d, expected 11", band));
+        check_fault(1'b1);
+        show();
 
         // DIV stopped for the whole search ends at code 0
         test = "div_stopped";
@@ -476,13 +542,28 @@ module vco_cal_tb;
                            trial_count[1], trial_count[2], trial_count[3]));
         if (band !== 4'd0 || count !== 8'd0)
             fail($sformatf("band %0d count %0d, expected 0 and 0", band, count));
+        check_fault(1'b1);
         show();
 
-        // DIV back: a clean search
+        // DIV back: a clean search, whose start edge clears fault
         test = "div_restarted";
         start_div();
         place(10, 122.5);
-        check_search();
+        check_search(1'b0);
+
+        // Reset clears fault
+        test = "reset_after_fault";
+        stop_div();
+        run_search();
+        lower_cal_en();
+        check_fault(1'b1);
+        @(negedge clk) rst_n = 1'b0;
+        #3;
+        if (fault !== 1'b0 || done !== 1'b0)
+            fail($sformatf("reset left fault %b done %b", fault, done));
+        @(negedge clk) rst_n = 1'b1;
+        start_div();
+        repeat (4) @(posedge clk);
 
         $display("vco_cal_tb finished with %0d failures", failures);
         $finish;

@@ -27,6 +27,11 @@ TM2_THICKNESS = 3.0e-6       # 2.16 Layer Thickness Values (TTM2)
 TM1_THICKNESS = 2.0e-6       # 2.16 Layer Thickness Values (TTM1)
 TM2_TM1_AREA_CAP = 13e-6     # F/m2, 2.17 Parasitic Capacitances (CATOPMET2, 13 aF/um2)
 
+# The kit's ngspice model of aluminium wiring (Rparasitic in resistors_mod.lib)
+ALUMINIUM_TC1 = 3.53e-3      # 1/K about 27 C
+TNOM = 27.0
+HOT = 85.0                   # top of the temperature range, for the printed Q
+
 # Bottom of each top metal above the silicon under the trench, summed from the
 # 2.16 layer thicknesses (TSTI up to TILTM2). The KLayout BEOL 2.5D viewer stack
 # of the kit gives the same 6.43 um and 11.23 um.
@@ -176,6 +181,24 @@ def ac_resistance(sheet, thickness, length, width, frequency):
     return sheet * length / width * ratio / (1 - math.exp(-ratio))
 
 
+def skin_tc1(sheet, thickness, frequency, tc1=ALUMINIUM_TC1):
+    """Temperature coefficient of ac_resistance for a metal of coefficient tc1.
+
+    The skin depth grows with the square root of the resistivity, so only part
+    of a resistivity change reaches the AC resistance. With x = t / delta,
+    d ln R / d ln rho = 1 - (1 - x e^-x / (1 - e^-x)) / 2, which is 1 for a
+    thin strip and 1/2 deep in the skin effect.
+    """
+    ratio = thickness / skin_depth(sheet * thickness, frequency)
+    share = 1 - 0.5 * (1 - ratio * math.exp(-ratio) / (1 - math.exp(-ratio)))
+    return tc1 * share
+
+
+def at_temperature(resistance, tc1, temperature):
+    """Linear temperature law of an ngspice resistor about TNOM."""
+    return resistance * (1 + tc1 * (temperature - TNOM))
+
+
 def crossing_count(geometry):
     return geometry["turns"] - 1
 
@@ -186,14 +209,18 @@ def underpass_length(geometry):
     return math.sqrt(2) * pitch + geometry["width"]
 
 
-def underpass_resistance(geometry, frequency):
-    """TopMetal1 strip of one crossing with a TopVia2 array at each end."""
+def underpass_parts(geometry, frequency):
+    """TopMetal1 strip of one crossing, and the TopVia2 arrays at its ends."""
     width = geometry["width"]
     strip = ac_resistance(TM1_SHEET, TM1_THICKNESS, underpass_length(geometry),
                           width, frequency)
     per_side = int((width - 2 * TOPVIA2_ENCLOSURE + TOPVIA2_SPACE)
                    / (TOPVIA2_WIDTH + TOPVIA2_SPACE))
-    return strip + 2 * TOPVIA2_RES / per_side**2
+    return strip, 2 * TOPVIA2_RES / per_side**2
+
+
+def underpass_resistance(geometry, frequency):
+    return sum(underpass_parts(geometry, frequency))
 
 
 def crossing_capacitance(geometry):
@@ -424,12 +451,20 @@ def coil_model(geometry):
     frequency = geometry["frequency"]
     ls_a, ls_b, mutual = half_inductances(geometry)
     half_length = sum(s.length for s in spiral_segments(geometry)) / 2
-    rs = (ac_resistance(TM2_SHEET, TM2_THICKNESS, half_length, geometry["width"], frequency)
-          + crossing_count(geometry) * underpass_resistance(geometry, frequency) / 2)
+
+    # series resistance of a half and its temperature coefficient
+    # The vias carry no skin effect and take the metal's whole coefficient.
+    turns = ac_resistance(TM2_SHEET, TM2_THICKNESS, half_length, geometry["width"], frequency)
+    strip, vias = (crossing_count(geometry) * part / 2 for part in underpass_parts(geometry, frequency))
+    rs = turns + strip + vias
+    rs_tc1 = (turns * skin_tc1(TM2_SHEET, TM2_THICKNESS, frequency)
+              + strip * skin_tc1(TM1_SHEET, TM1_THICKNESS, frequency)
+              + vias * ALUMINIUM_TC1) / rs
     cs_coil = crossing_count(geometry) * crossing_capacitance(geometry)
     values = {
         "ls": (ls_a + ls_b) / 2,
         "rs": rs,
+        "rs_tc1": rs_tc1,
         # each half carries 2 Cs ("Differential Inductor Q vs. Single Ended Q")
         "cs": 2 * cs_coil,
         "k": mutual / math.sqrt(ls_a * ls_b),
@@ -438,6 +473,7 @@ def coil_model(geometry):
     drawn_cox = drawn_substrate_capacitance(geometry) / 4
     values, metal_q = fit_substrate(values, frequency, geometry["q"], drawn_cox)
     network = build_network(values)
+    hot = build_network(dict(values, rs=at_temperature(rs, rs_tc1, HOT)))
 
     omega = 2 * math.pi * frequency
     z = differential_impedance(network, frequency)
@@ -448,6 +484,7 @@ def coil_model(geometry):
         "ldiff": ls_a + ls_b + 2 * mutual,
         "leff": -1 / (omega * admittance.imag),
         "q": z.imag / z.real,
+        "q_hot": quality(hot, frequency),
         "rp": 1 / admittance.real,
         "metal_q": metal_q,
         "srf": self_resonance(network, frequency),
@@ -464,7 +501,7 @@ def spice_text(geometry, source_name, values, network, figures):
     ghz = geometry["frequency"] / 1e9
     comments = {
         "LA": "half self inductance, segment sums",
-        "RA": f"TopMetal2 with skin effect at {ghz:g} GHz, half the underpasses",
+        "RA": f"TopMetal2 with skin effect at {ghz:g} GHz, half the underpasses, aluminium tc1 less the skin share",
         "CSA": "2 Cs, underpass overlap",
         "KAB": "mutual inductance of the halves",
     }
@@ -477,6 +514,7 @@ def spice_text(geometry, source_name, values, network, figures):
         f"R_p = {f['rp']:.1f} Ohm at {ghz:g} GHz (differential)",
         f"* Self-resonance {f['srf'] / 1e9:.1f} GHz, node capacitance to SUB "
         f"{f['node_c'] * 1e15:.1f} fF a side at {ghz:g} GHz",
+        f"* Q = {f['q_hot']:.2f} at {HOT:g} C, from tc1 = {values['rs_tc1'] * 1e3:.3g}e-3/K on the series resistors",
         ".subckt coil P N SUB",
     ]
     groups = {"LA": "P half", "COXAP": "substrate, P half",
@@ -485,7 +523,8 @@ def spice_text(geometry, source_name, values, network, figures):
         if name in groups:
             lines.append(f"* {groups[name]}")
         note = f" $ {comments[name]}" if name in comments else ""
-        lines.append(f"{name} {a} {b} {value:.6g}{note}")
+        law = f" tc1={values['rs_tc1']:.4g}" if name in ("RA", "RB") else ""
+        lines.append(f"{name} {a} {b} {value:.6g}{law}{note}")
     lines.append("* coupling")
     for name, first, second, k in network.couplings:
         lines.append(f"{name} {first} {second} {k:.6g} $ {comments[name]}")
@@ -499,13 +538,14 @@ def summary(geometry, values, figures):
     rows = [
         ("Ldiff", f"{f['ldiff'] * 1e9:.3f} nH (segment sums)"),
         (f"L at {ghz:g} GHz", f"{f['leff'] * 1e9:.3f} nH"),
-        (f"Q at {ghz:g} GHz", f"{f['q']:.3f} (metal alone {f['metal_q']:.2f})"),
+        (f"Q at {ghz:g} GHz", f"{f['q']:.3f} (metal alone {f['metal_q']:.2f}), {f['q_hot']:.3f} at {HOT:g} C"),
         (f"R_p at {ghz:g} GHz", f"{f['rp']:.1f} Ohm differential"),
         ("self-resonance", f"{f['srf'] / 1e9:.2f} GHz"),
         ("node C to SUB", f"{f['node_c'] * 1e15:.1f} fF a side at {ghz:g} GHz, "
                           f"{values['cox'] * 1e15:.1f} fF at low frequency"),
         ("drawn Cox", f"{f['drawn_cox'] * 1e15:.1f} fF an end"),
         ("Ls, Rs, k", f"{values['ls'] * 1e9:.4f} nH, {values['rs']:.3f} Ohm, {values['k']:.4f} a half"),
+        ("Rs tc1", f"{values['rs_tc1'] * 1e3:.3f}e-3/K"),
         ("Cs", f"{f['cs_coil'] * 1e15:.2f} fF across the coil"),
         ("Rsub, Csub", f"{values['rsub']:.1f} Ohm, {values['csub'] * 1e15:.1f} fF"),
         ("trace length", f"{f['length'] * 1e6:.0f} um"),

@@ -14,7 +14,8 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 # The two clocks are unrelated, and no path between them is timed. Every
 # crossing is safe by design: window enters the div domain through two flops,
 # the div flops load the values they already hold when clear releases them,
-# and edges is read into count and code only after two static clk cycles.
+# and edges is read into count, code and fault only after two static clk
+# cycles.
 set_clock_groups -asynchronous -group clk -group div
 
 # rst_n is asynchronous. Until cal_en's synchroniser sees an edge every

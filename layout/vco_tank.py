@@ -16,9 +16,15 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # Core and varactor rows, in um. A row holds both devices of a pair finger by
-# finger (A the first device, B the second), in common centroid.
-NMOS = {"finger": 12.0, "l": 0.13, "fingers": "AABBBBAA"}                 # xmn1 xmn2
-PMOS = {"finger": 9.2, "l": 0.13, "fingers": "A" + "BBAA" * 4 + "BBA"}    # xmp1 xmp2
+# finger (A the first device, B the second, - a dummy gate tied to the
+# sources), in common centroid. Every drain stripe lies between two fingers of
+# one device, and the row ends and dummies have sources beside them, so both
+# devices own the same number and kind of stripes. No row of 5 drain pairs a
+# device at one pitch has a common centroid, so two inner PMOS dummies shift
+# the outer pairs by a finger. Mirrored, the PMOS row is itself with A and B
+# swapped.
+NMOS = {"finger": 12.0, "l": 0.13, "fingers": "-AABB-BBAA-"}                 # xmn1 xmn2
+PMOS = {"finger": 9.2, "l": 0.13, "fingers": "-AABBBB-AAAABBBB-AAAABB-"}     # xmp1 xmp2
 VARACTOR = {"finger": 10.0, "l": 0.5, "fingers": "A" * 17, "ends": 2}     # xmv1 xmv2
 CORE_CAP, VAR_CAP = 19.5, 60.0                                            # xcc1 xcc2, xcv1 xcv2
 CORE_RES, VAR_RES = (0.5, 38.0), (0.5, 9.5)                               # xrb1 xrb2, xrv1 xrv2
@@ -45,6 +51,7 @@ PIN_LENGTH = 2.0           # pins at the cell edge
 
 # bank: unit array, in um from the bank's top edge on the axis
 UNIT_CAP, FIXED_CAP, DECOUPLING_CAP = 6.6, 10.7, 20.0     # xca xcb, xcfp xcfn, xcm
+DIVIDER = (10.0, 15.0)     # rhigh lengths of xrm1 (VDD to VMID) and xrm2 (VMID to VSS)
 PITCH = 9.0                # unit slots, both ways
 CHANNEL = 7.0              # axis to the first unit column
 TRUNK = (2.0, 6.0)         # TP and TN trunks on TopMetal1, |x|
@@ -53,7 +60,7 @@ LINES = (1.5, -1.5)        # switch-node lines of columns 1 and 0 from the row c
 ROWS = 8
 RES_INNER = 35.7           # inner heads of the pull resistors, |x|
 OFF_BUS = [67.0 + 0.7 * bit for bit in range(4)]    # |x|
-GATE_BUS = [-6.5 + 0.6 * bit for bit in range(4)]
+GATE_BUS = [-0.9 + 0.6 * bit for bit in range(4)]    # between the trunks
 VSS_X = 3.8                # VSS line down the channel
 
 # Bit and name of each unit slot (row, column) of the left half, column 0 next
@@ -164,10 +171,10 @@ def place(cell, part, x, y, rotation=0, mirror=False):
 def pair_row(top, kind, size, y_activ, nets, reach):
     """A row of fingers with its tap below the sources.
 
-    size["fingers"] names the device of each finger, A or B. nets gives the drain
-    and gate nets of A and B; a row with no drain nets (the varactor) takes every
-    stripe to the tap. reach gives the centre of the row and the x to which the
-    bus of a net runs out. Returns the bus and tap boxes.
+    size["fingers"] names the device of each finger, A, B or a dummy. nets gives
+    the drain and gate nets of A and B; a row with no drain nets (the varactor)
+    takes every stripe to the tap. reach gives the centre of the row and the x to
+    which the bus of a net runs out. Returns the bus and tap boxes.
     """
     pattern = size["fingers"]
     fingers = len(pattern)
@@ -183,14 +190,18 @@ def pair_row(top, kind, size, y_activ, nets, reach):
     top_activ = y_activ + height
     found = {}
 
-    # Stripes alternate source and drain, and a drain has one device on both sides.
-    def sides(i):
-        return {pattern[j] for j in (i - 1, i) if 0 <= j < fingers}
-
+    # Stripes alternate source and drain, with a source at each row end and
+    # beside each dummy.
     drains = {}
     if "drain_A" in nets:
-        first = next(parity for parity in (1, 0) if all(len(sides(i)) == 1 for i in range(parity, fingers + 1, 2)))
-        drains = {i: pattern[min(i, fingers - 1)] for i in range(first, fingers + 1, 2)}
+        drain = False
+        for i in range(1, fingers):
+            drain = "-" not in pattern[i - 1:i + 1] and not drain
+            if drain:
+                drains[i] = pattern[i]
+        for j, device in enumerate(pattern):
+            owned = [drains.get(i) for i in (j, j + 1) if i in drains]
+            assert owned == ([] if device == "-" else [device]), f"{kind}: finger {j} has the wrong drains"
 
     def bus(name, xs, y0, y1):
         left, right = xs[0] - 0.2, xs[-1] + 0.2
@@ -233,7 +244,10 @@ def pair_row(top, kind, size, y_activ, nets, reach):
         if end < fingers and pattern[end] == pattern[start]:
             continue
         device = pattern[start]
-        if end - start > 1:
+        if device == "-":
+            for finger in range(start, end):
+                tie_off(top, poly[finger], stripes[finger], stripes[finger + 1], top_activ)
+        elif end - start > 1:
             rect(top, GATPOLY, poly[start][0], bar[0], poly[end - 1][1], bar[1])
             contacts[device] += stripes[start + 1:end]
         else:
@@ -251,6 +265,16 @@ def pair_row(top, kind, size, y_activ, nets, reach):
     if both_ends:
         gate_ends(top, found, poly, x_left, x_left + width, y_activ, top_activ)
     return found
+
+
+def tie_off(top, poly, left, right, top_activ):
+    """A dummy's gate, contacted above the row and strapped to the source stripes on both sides."""
+    centre = (poly[0] + poly[1]) / 2
+    rect(top, GATPOLY, centre - 0.15, top_activ + 0.12, centre + 0.15, top_activ + 0.58)
+    rect(top, CONT, centre - 0.08, top_activ + 0.27, centre + 0.08, top_activ + 0.43)
+    rect(top, METAL1, left - 0.08, top_activ + 0.22, right + 0.08, top_activ + 0.48)
+    for x in (left, right):
+        rect(top, METAL1, x - 0.08, top_activ - 0.1, x + 0.08, top_activ + 0.48)
 
 
 def gate_ends(top, found, poly, left, right, y_activ, top_activ):
@@ -377,13 +401,15 @@ def draw(top):
     rect(top, METAL3, -VSS_LINE / 2, bank_top + VSS_RING[0], VSS_LINE / 2, ground[3] - 0.1)
 
     # VS, VBP, VBV and VCTRL out to the left edge, where vco_tail sits. VS
-    # carries the tail's 1 mA, so it gets 2 um of Metal1.
+    # carries the tail's 1 mA, so it gets 2 um of Metal1. Each line also runs
+    # out to the right edge, so that TN passes over the same wiring as TP.
     for net, (metal, y0, y1) in bias.items():
-        end = 0.0
         if metal == METAL3:
-            end = -BIAS_VIA
-            stack(top, 1, 3, end - 1.0, y0, end, y1)
-        rect(top, metal, edge, y0, end, y1)
+            for side in (-1, 1):
+                stack(top, 1, 3, side * BIAS_VIA, y0, side * (BIAS_VIA + 1.0), y1)
+                rect(top, metal, side * BIAS_VIA, y0, -side * edge, y1)
+        else:
+            rect(top, metal, edge, y0, -edge, y1)
         ports.append((net, metal, (edge, y0, edge + PIN_LENGTH, y1)))
 
     for name, metal, box in ports:
@@ -543,13 +569,14 @@ def draw_bank(cell):
             rect(cell, VIA2, 2.055, y - 0.095, 2.245, y + 0.095)
             rect(cell, METAL3, 1.9, y - 0.25, 2.4, y + 0.25)
 
-            # gate strap at the left end, to the bit's bus
-            rect(cell, GATPOLY, -7.94, y - 1.23, -7.60, y - 0.19)
-            rect(cell, CONT, -7.87, y - 1.16, -7.71, y - 1.0)
-            rect(cell, METAL1, -8.35, y - 1.28, -7.66, y - 0.88)
-            rect(cell, VIA1, -8.255, y - 1.175, -8.065, y - 0.985)
-            gate_y = y - 1.08
-            rect(cell, METAL2, -8.35, gate_y - 0.2, GATE_BUS[bit] + 0.2, gate_y + 0.2)
+            # Gate strap at the end near the axis, to the bit's bus. A strap from
+            # the far end would run under TP's plates and load TP alone.
+            rect(cell, GATPOLY, 2.60, y - 1.23, 2.94, y - 0.19)
+            rect(cell, CONT, 2.71, y - 1.16, 2.87, y - 1.0)
+            rect(cell, METAL1, 2.62, y - 1.65, 2.96, y - 0.95)
+            rect(cell, VIA1, 2.695, y - 1.525, 2.885, y - 1.335)
+            gate_y = y - 1.43
+            rect(cell, METAL2, GATE_BUS[bit] - 0.2, gate_y - 0.2, 2.96, gate_y + 0.2)
             stack(cell, 2, 4, *around(GATE_BUS[bit], gate_y))
 
         # channel tap
@@ -569,7 +596,7 @@ def draw_bank(cell):
             rect(cell, VIA2, x - 0.095, off_y[bit] - 0.095, x + 0.095, off_y[bit] + 0.095)
 
     # gate buses down the channel, then across to their drivers
-    top_row = row_centre(0) + LINES[0] - 1.08 + 0.2
+    top_row = row_centre(0) + LINES[0] - 1.43 + 0.2
     gate_y = [array_bottom - 4.6 - 0.7 * (3 - bit) for bit in range(4)]
     drivers(cell, ports, array_bottom - 7.0, gate_y, array_bottom - 4.1, off_y)
     for bit in range(4):
@@ -583,7 +610,8 @@ def drivers(cell, ports, yv, gate_y, switch_y, off_y):
     nmos = pcell("nmos", w="1u", l="0.13u", ng="1")
     pmos = pcell("pmos", w="2u", l="0.13u", ng="1")
     tap = pcell("ptap1", w="1u", l="1u")
-    pull = pcell("rhigh", w="0.5u", l="30u")
+    upper_leg = pcell("rhigh", w="0.5u", l=f"{DIVIDER[0]}u")
+    lower_leg = pcell("rhigh", w="0.5u", l=f"{DIVIDER[1]}u")
     decoupling = pcell("cmim", w=f"{DECOUPLING_CAP}u", l=f"{DECOUPLING_CAP}u")
 
     left, right = SLICE_X[0] - 0.6, SLICE_X[-1] + SLICE + 0.6
@@ -663,15 +691,16 @@ def drivers(cell, ports, yv, gate_y, switch_y, off_y):
     rect(cell, METAL3, -6.2, bottom, -5.8, vss_y)
     ports["VSS"] = (METAL3, rect(cell, METAL3, -6.5, bottom, -5.5, bottom + 1.0))
 
-    # divider: VDD to VMID on the upper row, VMID to VSS on the lower
+    # divider: VDD to VMID on the upper row, VMID to VSS on the lower, far ends aligned
     res_left = 33.4
-    for y in (yv - 2.5, yv - 8.7):
-        place(cell, pull, res_left + 0.4, y + 0.25, rotation=-90)
-        rect(cell, METAL1, 32.2, y - 0.2, res_left + 0.4, y + 0.2)
+    far = res_left + 0.4 + max(DIVIDER) + 0.28
+    for y, leg, length in ((yv - 2.5, upper_leg, DIVIDER[0]), (yv - 8.7, lower_leg, DIVIDER[1])):
+        start = far - length - 0.28
+        place(cell, leg, start, y + 0.25, rotation=-90)
+        rect(cell, METAL1, 32.2, y - 0.2, start, y + 0.2)
     rect(cell, METAL1, 32.2, yv - 2.7, 32.6, yv - 0.2)
     rect(cell, METAL1, 32.2, yv - 8.9, 32.6, vss_y)
     stack(cell, 1, 2, *around(32.4, vss_y))
-    far = res_left + 0.4 + 30.28
     rect(cell, METAL1, far - 0.3, yv - 2.7, far + 0.3, mid_y - 0.2)
     rect(cell, METAL1, right - 0.5, mid_y - 0.2, far + 0.3, mid_y + 0.2)
 

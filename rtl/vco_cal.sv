@@ -7,6 +7,12 @@
 // across. A bit is kept when the count is at least 122 (2.44 GHz), because a
 // higher code lowers the frequency. The edge counter is cleared from the clk
 // domain before every window, so a window without DIV edges reads zero.
+//
+// fault is asserted with done when any window read under 64, or when the
+// search ends at code 15 with a last count of 125 or more, or at code 0 with
+// one of 119 or less. The last window runs code 15 itself or code 1, so at an
+// end code its count is on the far side of 122 anyway, and we flag only counts
+// three or more beyond it, which a good code 0 or 15 can't read.
 
 module vco_cal (
     input  logic       clk,
@@ -18,7 +24,8 @@ module vco_cal (
     output logic [3:0] band,
     output logic       done,
     output logic       busy,
-    output logic [7:0] count
+    output logic [7:0] count,
+    output logic       fault
 );
 
     localparam int WarmupCycles   = 8;
@@ -26,6 +33,15 @@ module vco_cal (
     localparam int WindowCycles   = 16;
     localparam int TransferCycles = 2;
     localparam logic [7:0] Threshold = 8'd122;
+
+    // In-range windows read 110 to 135. Half the threshold is missed only by
+    // a DIV that stalls or runs at half rate or less.
+    localparam logic [7:0] Floor = 8'd64;
+
+    // A count reads one either way of its period count and a bank step is
+    // 1.25 to 1.65 counts, so the last count of a good code 0 or 15 stays
+    // within two counts of the threshold
+    localparam logic [7:0] Reach = 8'd3;
 
     typedef enum logic [2:0] {
         Idle,
@@ -61,6 +77,15 @@ module vco_cal (
 
     assign kept = (edges >= Threshold) ? code : (code & ~trial);
 
+    // fault conditions
+    logic low_count;
+    logic low_count_seen;
+    logic out_of_reach;
+
+    assign low_count = edges < Floor;
+    assign out_of_reach = (kept == 4'b1111 && edges >= Threshold + Reach)
+                       || (kept == 4'b0000 && edges <= Threshold - Reach);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state  <= Idle;
@@ -72,6 +97,8 @@ module vco_cal (
             count  <= 8'd0;
             done   <= 1'b0;
             busy   <= 1'b0;
+            fault  <= 1'b0;
+            low_count_seen <= 1'b0;
         end else if (start) begin
             state  <= Warmup;
             timer  <= 4'(WarmupCycles - 1);
@@ -81,6 +108,8 @@ module vco_cal (
             clear  <= 1'b0;
             done   <= 1'b0;
             busy   <= 1'b1;
+            fault  <= 1'b0;
+            low_count_seen <= 1'b0;
         end else begin
             case (state)
                 Warmup:
@@ -114,15 +143,18 @@ module vco_cal (
 
                 // edges has been static for more than a cycle by now and is
                 // sampled without a synchroniser. The paths from edges into
-                // count and code are false paths for timing.
+                // count, code and fault are false paths for timing.
                 Transfer:
                     if (timer == 4'd0) begin
                         count <= edges;
+                        if (low_count)
+                            low_count_seen <= 1'b1;
                         if (trial[0]) begin
                             state <= Idle;
                             code  <= kept;
                             done  <= 1'b1;
                             busy  <= 1'b0;
+                            fault <= low_count_seen || low_count || out_of_reach;
                         end else begin
                             state <= Settle;
                             timer <= 4'(SettleCycles - 1);

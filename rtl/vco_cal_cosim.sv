@@ -4,11 +4,11 @@
 // whatever the simulator does to port order. The first d_cosim pin of a vector
 // is its MSB:
 //   inputs,  first to last: clk rst_n cal_en div manual band_in[3] .. band_in[0]
-//   outputs, first to last: band[3] .. band[0] done busy count[7] .. count[0] window
+//   outputs, first to last: band[3] .. band[0] done busy count[7] .. count[0] window fault
 
 module vco_cal_cosim (
     input  logic [8:0]  inputs,
-    output logic [14:0] outputs
+    output logic [15:0] outputs
 );
 
     vco_cal calibration (
@@ -18,14 +18,15 @@ module vco_cal_cosim (
         .div     (inputs[5]),
         .manual  (inputs[4]),
         .band_in (inputs[3:0]),
-        .band    (outputs[14:11]),
-        .done    (outputs[10]),
-        .busy    (outputs[9]),
-        .count   (outputs[8:1])
+        .band    (outputs[15:12]),
+        .done    (outputs[11]),
+        .busy    (outputs[10]),
+        .count   (outputs[9:2]),
+        .fault   (outputs[0])
     );
 
     // Benches time their frequency reading against the count window, which
     // is not a port of vco_cal, so it is taken from inside the instance.
-    assign outputs[0] = calibration.window;
+    assign outputs[1] = calibration.window;
 
 endmodule

@@ -41,10 +41,13 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xcfp TP TN cap_cmim w=10.7u l=10.7u
 xcfn TN TP cap_cmim w=10.7u l=10.7u
 
-* mid-rail for off switch nodes
-* 2 x 100 kOhm (rhigh 0.5 x 30 um), 6 uA
-xrm1 VDD VMID VSS rhigh w=0.5u l=30u
-xrm2 VMID VSS VSS rhigh w=0.5u l=30u
+* mid-rail for off switch nodes, at 0.6 VDD
+* 0.6 VDD gives the bias PMOS 0.65 V of V_SG at ss_cold, where 0.5 VDD left it
+* near threshold and an off bit's nodes took microseconds to settle. 28 and
+* 41 kOhm (rhigh 0.5 x 10 and 15 um), 18 uA, keep VMID within some 20 ns of
+* its level when a trial turns bits off.
+xrm1 VDD VMID VSS rhigh w=0.5u l=10u
+xrm2 VMID VSS VSS rhigh w=0.5u l=15u
 * top plate on VSS, so it shields VMID from the tank's wiring above
 xcm VSS VMID cap_cmim w=20u l=20u
 

@@ -59,22 +59,38 @@ def test_startup_figures_from_a_growing_tank(tmp_path):
     assert figures["t90_ns"] == pytest.approx(4 * np.log(10), rel=0.05)
 
 
-def calibration_run(band, count, frequency_hz=2.45e9, levels=None):
-    """A calibration run: done at 2.2 us, then the control steps, each level at its own frequency."""
-    time = np.arange(0, cal.CAL_STOP_S, 20e-12)
+STEP_S = 20e-12
+
+
+def as_simulated(frequency_hz, step_s=STEP_S):
+    """What the trapezoidal rule shows of a tank at frequency_hz with a fixed step."""
+    return np.arctan(np.pi * frequency_hz * step_s) / (np.pi * step_s)
+
+
+def calibration_run(band, count, frequency_hz=2.45e9, levels=None, first_hz=None):
+    """A calibration run: done at 2.2 us, the first code by hand, then the control steps.
+
+    Each level runs at its own frequency, as the trapezoidal rule would show it.
+    The first code reads first_hz by hand.
+    """
+    time = np.arange(0, cal.CAL_STOP_S, STEP_S)
     frequency = np.full_like(time, frequency_hz)
+    manual = (time >= cal.HOLD_S) & (time < cal.LEVELS_S)
+    frequency[manual] = first_hz or frequency_hz
     for control, start, stop in cal.levels():
         frequency[(time >= start) & (time < stop)] = (levels or {}).get(control, frequency_hz)
-    phase = 2 * np.pi * np.cumsum(frequency) * 20e-12
+    phase = 2 * np.pi * np.cumsum(as_simulated(frequency)) * STEP_S
     half = 0.3 * np.sin(phase)
     columns = {"time": time, "v(tp)": 0.5 + half, "v(tn)": 0.5 - half}
     done = time > 2.2e-6
     for bit in range(4):
         columns[f"v(bl{bit})"] = np.where(done, VDD * (band >> bit & 1), 0.0)
+        columns[f"v(bl{bit})"][manual] = VDD * (cal.FIRST_CODE >> bit & 1)
     for bit in range(8):
         columns[f"v(c{bit})"] = np.where(done, VDD * (count >> bit & 1), 0.0)
     columns["v(done)"] = np.where(done, VDD, 0.0)
     columns["v(busy)"] = np.where(done, 0.0, VDD)
+    columns["v(fault)"] = np.zeros_like(time)
     columns["v(window)"] = np.where((time > 1.7e-6) & (time < 2.1e-6), VDD, 0.0)
     return {name: columns[name] for name in ["time", *cal.CAL_NAMES]}
 
@@ -84,8 +100,17 @@ def test_calibration_reads_band_and_count_msb_first():
     assert result["band"] == 8
     assert result["count"] == 122
     assert result["done"] == 1
-    assert result["count_error"] == pytest.approx(0.5, abs=0.05)
-    assert result["f_mid"] == pytest.approx(2.45e9, rel=1e-4)
+    assert result["fault"] == 0
+    # the count window holds the simulated frequency, which reads 0.8% slow at 20 ps
+    assert result["count_error"] == pytest.approx(abs(122 - as_simulated(2.45e9) * 50e-9), abs=0.05)
+    assert result["f_mid"] == pytest.approx(2.45e9, rel=1e-5)
+    assert result["f_mid_simulated"] == pytest.approx(as_simulated(2.45e9), rel=1e-5)
+
+
+def test_calibration_reads_the_fault_flag():
+    columns = calibration_run(band=0, count=40)
+    columns["v(fault)"] = columns["v(done)"].copy()
+    assert cal.calibration(columns, VDD)["fault"] == 1
 
 
 def test_calibration_without_done():
@@ -96,7 +121,14 @@ def test_calibration_without_done():
 
 def test_calibration_flags_a_band_that_moves_after_done():
     columns = calibration_run(band=5, count=120)
-    columns["v(bl1)"] = np.where(columns["time"] > 2.4e-6, VDD, columns["v(bl1)"])
+    columns["v(bl1)"] = np.where(columns["time"] > 2.5e-6, VDD, columns["v(bl1)"])
+    assert cal.calibration(columns, VDD)["done"] == 0
+
+
+def test_calibration_sees_the_first_code_by_hand_as_a_move():
+    columns = calibration_run(band=5, count=120)
+    assert cal.calibration(columns, VDD)["done"] == 1
+    columns["v(bl3)"] = np.where(columns["time"] > cal.LEVELS_S + 10e-9, VDD, columns["v(bl3)"])
     assert cal.calibration(columns, VDD)["done"] == 0
 
 
@@ -121,11 +153,40 @@ def test_each_step_reads_its_own_level():
         assert found[control] == pytest.approx(hz, rel=2e-4)
 
 
+@pytest.mark.parametrize("first_window_hz, late_hz", [(2.400e9, 2.405e9), (2.405e9, 2.400e9)])
+def test_first_code_read_in_its_window_and_by_hand(first_window_hz, late_hz):
+    columns = calibration_run(band=7, count=122, first_hz=late_hz)
+    time = columns["time"]
+    window = (time > 0.33e-6) & (time < 0.73e-6)
+    frequency = np.where(time < 1e-6, first_window_hz, 2.44e9)
+    half = 0.3 * np.sin(2 * np.pi * np.cumsum(frequency) * STEP_S)
+    early = time < 1e-6
+    columns["v(tp)"][early], columns["v(tn)"][early] = 0.5 + half[early], 0.5 - half[early]
+    columns["v(window)"] = np.where(window | ((time > 1.7e-6) & (time < 2.1e-6)), VDD, 0.0)
+    for bit in range(4):
+        columns[f"v(bl{bit})"][early] = VDD * (cal.FIRST_CODE >> bit & 1)
+    first, late = cal.first_code(columns, VDD)
+    assert first == pytest.approx(first_window_hz, rel=2e-4)
+    assert late == pytest.approx(as_simulated(late_hz), rel=2e-4)
+
+
+def test_first_code_refuses_another_code_by_hand():
+    columns = calibration_run(band=7, count=122)
+    time = columns["time"]
+    columns["v(window)"] = np.where((time > 0.33e-6) & (time < 0.73e-6), VDD, 0.0)
+    for bit in range(4):
+        columns[f"v(bl{bit})"][time < 1e-6] = VDD * (cal.FIRST_CODE >> bit & 1)
+    assert len(cal.first_code(columns, VDD)) == 2
+    columns["v(bl0)"] = np.where((time > cal.HOLD_S) & (time < cal.LEVELS_S), VDD, columns["v(bl0)"])
+    with pytest.raises(measure.MeasureError):
+        cal.first_code(columns, VDD)
+
+
 def test_control_wave_holds_then_steps_in_order():
     numbers = [float(word.rstrip("n")) for word in cal.control_wave().split()]
     points = list(zip(numbers[0::2], numbers[1::2]))
     assert points[0] == (0.0, 0.6)
-    assert points[1] == (pytest.approx(cal.HOLD_S * 1e9), 0.6)
+    assert points[1] == (pytest.approx(cal.LEVELS_S * 1e9), 0.6)
     assert [level for _, level in points[2::2]] == list(cal.CONTROLS)
     assert all(later >= earlier for (earlier, _), (later, _) in zip(points, points[1:]))
     assert numbers[-2] <= cal.CAL_STOP_S * 1e9
@@ -135,13 +196,13 @@ def test_steps_read_the_end_of_their_own_level():
     assert [control for control, _, _ in cal.steps()] == list(cal.CONTROLS)
     for (_, start, stop), (_, begin, end) in zip(cal.steps(), cal.levels()):
         assert begin + 30e-9 <= start < stop == end
-    assert cal.levels()[0][1] == cal.HOLD_S
+    assert cal.levels()[0][1] == cal.LEVELS_S
     assert cal.levels()[-1][2] == pytest.approx(cal.CAL_STOP_S)
 
 
 def search_windows(codes, frequencies):
     """The saved part of a search: two count windows, each at its own code and frequency."""
-    time = np.arange(cal.CAL_SAVE_S, 2.2e-6, 20e-12)
+    time = np.arange(1.15e-6, 2.2e-6, STEP_S)
     spans = [(1.25e-6, 1.65e-6), (1.725e-6, 2.125e-6)]
     frequency = np.full_like(time, frequencies[-1])
     band = np.full(time.shape, codes[-1])
@@ -151,7 +212,7 @@ def search_windows(codes, frequencies):
         inside = (time >= start - 25e-9) & (time < stop)
         frequency[inside], band[inside] = hz, code
         window[(time >= start) & (time < stop)] = VDD
-    half = 0.3 * np.sin(2 * np.pi * np.cumsum(frequency) * 20e-12)
+    half = 0.3 * np.sin(2 * np.pi * np.cumsum(as_simulated(frequency)) * STEP_S)
     columns = {"time": time, "v(tp)": 0.5 + half, "v(tn)": 0.5 - half, "v(window)": window}
     for bit in range(4):
         columns[f"v(bl{bit})"] = VDD * (band >> bit & 1)
@@ -182,3 +243,15 @@ def test_search_step_refuses_a_tank_that_stops():
     columns["v(tn)"] = np.where(stopped, 0.5, columns["v(tn)"])
     with pytest.raises(measure.MeasureError):
         cal.search_step(columns, VDD)
+
+
+def test_amplitude_is_read_only_where_steady():
+    time = np.arange(0, 130e-9, 5e-12)
+    steady = 0.6 * np.sin(2 * np.pi * 2.4e9 * time)
+    assert amp.steady_amplitude(time, steady, *amp.WINDOW_S) == pytest.approx(0.6, rel=1e-3)
+    # 1% over the window: the varactor gates still recovering
+    growing = steady * (1 + 0.01 * (time - 100e-9) / 30e-9)
+    with pytest.raises(measure.MeasureError):
+        amp.steady_amplitude(time, growing, *amp.WINDOW_S)
+    with pytest.raises(measure.MeasureError):
+        amp.steady_amplitude(time, steady[::-1] * (1 - 0.01 * (time - 100e-9) / 30e-9), *amp.WINDOW_S)

@@ -176,3 +176,45 @@ def test_kvco_refuses_one_point_and_nan():
         measure.kvco({0.6: 2.44e9})
     with pytest.raises(measure.MeasureError):
         measure.kvco({0.2: 2.5e9, 0.6: float("nan"), 1.0: 2.3e9})
+
+
+# Time-step error of the trapezoidal rule
+
+def test_trapezoid_frequency_undoes_a_fixed_step():
+    # 2.44 GHz at 10 ps: pi f h = 0.076655, atan = 0.076505, so the run shows
+    # 2.43524 GHz and reads 4.76 MHz slow
+    time = np.arange(0, 200e-9, 10e-12)
+    assert measure.trapezoid_frequency(time, 0, 200e-9, 2.43524e9) == pytest.approx(2.44e9, rel=2e-6)
+
+
+def test_trapezoid_frequency_follows_the_steps_taken():
+    # half the steps at 5 ps: the phase error per unit time is a quarter there
+    fine = np.arange(0, 100e-9, 5e-12)
+    coarse = np.arange(100e-9, 200e-9, 10e-12)
+    time = np.concatenate([fine, coarse])
+    omega = 2 * np.pi * 2.44e9
+    steps = np.diff(time)
+    shown = np.sum(2 * np.arctan(omega * steps / 2)) / (2 * np.pi * np.sum(steps))
+    assert shown < 2.44e9
+    assert measure.trapezoid_frequency(time, 0, 200e-9, shown) == pytest.approx(2.44e9, rel=1e-6)
+
+
+def test_trapezoid_frequency_needs_steps_it_can_use():
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoid_frequency(np.arange(0, 50e-12, 10e-12), 0, 1e-9, 2.4e9)
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoid_frequency(np.arange(0, 10e-9, 50e-12), 0, 10e-9, 2.4e9)
+
+
+# Reference current
+
+def test_reference_scales_with_its_tolerance():
+    assert "vbg BG 0 0.6\n" in measure.reference(environment={})
+    assert "vbg BG 0 0.57\n" in measure.reference(environment={"SIGNOFF_IREF_TOL": "0.95"})
+    assert "pwl(0 0 20n 0.63)" in measure.reference(ramp_s=20e-9, environment={"SIGNOFF_IREF_TOL": "1.05"})
+
+
+@pytest.mark.parametrize("value", ["high", "0", "95"])
+def test_reference_refuses_a_garbled_tolerance(value):
+    with pytest.raises(measure.MeasureError):
+        measure.reference(environment={"SIGNOFF_IREF_TOL": value})

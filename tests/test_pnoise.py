@@ -43,3 +43,33 @@ def test_control_reaches_the_tank_through_the_loop_filter_resistance():
     assert "vctl CTL 0 dc 0.6 ac 1" in lines
     assert "rctl CTL VCTRL 1k" in lines
     assert not any(line.startswith("vctl VCTRL") for line in lines)
+
+
+NETLIST = """* extracted
+.subckt vco_tank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD VSS
+X23 xcore_gp2 VBP VSS rppd l=38u w=0.5u
+X61 xvar_gv1 VBV VSS rppd l=9.5u w=0.5u
+X118 VBP xcore_gp1 VSS rppd l=38u w=0.5u
+.ends
+.subckt vco_tail IREF VS IBN VBP VBV VDD VSS
+xrp VBP VSS VSS rppd w=0.5u l=19u
+.ends
+"""
+
+
+def test_gate_bias_resistors_found_in_either_node_order():
+    assert pnoise.gate_bias_resistors(NETLIST) == ["x23", "x118"]
+
+
+def test_gate_bias_resistors_must_both_be_there():
+    with pytest.raises(measure.MeasureError):
+        pnoise.gate_bias_resistors(NETLIST.replace("X118 VBP xcore_gp1", "X118 VBP xcore_gp9"))
+
+
+def test_density_at_sums_the_contributions_in_power(tmp_path):
+    path = tmp_path / "bias.txt"
+    path.write_text(" 1e5 1e-9 1e5 1e-9\n 1e6 3e-9 1e6 4e-9\n 1e7 9e-9 1e7 9e-9\n")
+    assert pnoise.density_at(path, 1.2e6) == pytest.approx(5e-9)
+    path.write_text(" 1e6 3e-9 1e6\n")
+    with pytest.raises(measure.MeasureError):
+        pnoise.density_at(path, 1e6)

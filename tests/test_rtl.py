@@ -40,10 +40,10 @@ def test_cosim_smoke(tmp_path):
     for sign in ("Error", "error:", "mismatched", "Unable to open", "failed"):
         assert sign not in log, f"ngspice reported '{sign}':\n{log}"
 
-    found = re.search(r"^cosim band (\S+) count (\S+) done_at (\S+) busy_fall_at (\S+)"
+    found = re.search(r"^cosim band (\S+) count (\S+) fault (\S+) done_at (\S+) busy_fall_at (\S+)"
                       r" window_from (\S+) window_to (\S+)$", log, re.MULTILINE)
     assert found, f"no result line in the ngspice output:\n{log}"
-    band, count, done_at, busy_fall_at, window_from, window_to = (
+    band, count, fault, done_at, busy_fall_at, window_from, window_to = (
         float(value) for value in found.groups())
     print(found.group(0))
 
@@ -53,6 +53,7 @@ def test_cosim_smoke(tmp_path):
     # window opens 9 cycles after the start edge and lasts 16.
     assert band == 8, f"band {band}, expected 8"
     assert count in (120, 121), f"last count {count}, expected 120 or 121"
+    assert fault == 0, f"fault {fault} after a good calibration"
     assert 2.370e-6 < done_at < 2.380e-6, f"done at {done_at} s, expected 2.375 us"
     assert abs(busy_fall_at - done_at) < 1e-10, "busy did not fall with done"
     assert abs(window_from - 500e-9) < 1e-9, f"window opened at {window_from} s, expected 500 ns"

@@ -1,14 +1,37 @@
-The first count window still sees the bias settling
-===================================================
+The first count window reads the tail bias still settling
+=========================================================
 
-To save the 0.6 V hold after done, the cal bench was made to read f(0.6 V)
-from the count window that had run the chosen band. At tt the chosen band is
-code 8, which only the first window runs, and that window failed the bench's
-own steadiness check: the frequency rose from 2.432 to 2.4435 GHz between
-325 and 725 ns. The tail mirror's gate filter is still charging after
-power-up, so the core current is still rising then.
+The first count window (code 8, opening some 330 ns after power-up) read up
+to 11.5 MHz below later windows at the same code. An earlier note put this
+down to a 40 ns filter and left the circuit as it was. We looked again with
+code 8 fixed from power-up, the supply and IREF ramped as in the cal bench,
+and the frequency read over 400 ns windows (extracted tank, 20 ps steps, so
+both readings carry the same time-step error):
 
-Fix: none to the circuit, since the count stays within one count of the
-frequency there. The bench went back to reading f(0.6 V) over the 80 ns after
-done. The band step is still read from the last two windows, which open after
-1.2 us and hold steady within 0.02%.
+============  ===============  ================  ===========
+corner        255 to 655 ns    1.6 to 2.0 us     difference
+============  ===============  ================  ===========
+tt            2.42379 GHz      2.42987 GHz       -6.1 MHz
+ss_cold       2.39729 GHz      2.41103 GHz       -13.7 MHz
+============  ===============  ================  ===========
+
+The tail gate filter (20 kOhm of rppd into 2 pF and the mirror gates, which
+add some 0.6 pF and a Miller share of the tail's drain swing) settles with a
+time constant of about 85 ns, not 40 ns. VBP was at 95% of its final value at
+300 ns, and VBV, which follows the mirrored VREF through the replica, was at
+91% at tt and 80% at ss_cold. VBV moves the varactors' C-V step, so the tank
+ran low until some 600 ns.
+
+The bank's off-node bias was a suspect too, because its PMOS on the 0.54 V
+mid-rail barely conducts at ss_cold. The off nodes do lag there (0.43 V at
+200 ns against 0.54 V settled), but once the filter was fixed the whole first
+window moved by only 0.4 MHz, so they are not what set the drift.
+
+Fix: the filter resistor is 5 kOhm (rppd 0.5 x 9.5 um). Every bias is within
+1% 150 ns after power-up. The same runs then read 2.43002 against
+2.43023 GHz at tt and 2.39549 against 2.39590 GHz at ss_cold, 0.2 and 0.4 MHz.
+The cal bench now reads code 8 again by hand after done and prints
+``first_window_drift_mhz``, which the project's row ``first_window_drift``
+holds within 2 MHz at tt and ss_cold. The filter's pole moves from 2 to
+6 MHz, which is above the 1 MHz offset, so the phase-noise estimate does not
+depend on it.

@@ -20,14 +20,14 @@ abridge_in [clk rst_n cal_en manual band_in band_in band_in band_in]
 * Calibration logic
 acal [clk_d rst_n_d cal_en_d div_d manual_d band_in3_d band_in2_d band_in1_d band_in0_d]
 + [band3_d band2_d band1_d band0_d done_d busy_d
-+  count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d window_d] calibration
++  count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d window_d fault_d] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["vco_cal_cosim.vvp"] delay=10p
 
 * Digital to analog
 abridge_out [band3_d band2_d band1_d band0_d done_d busy_d
-+  count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d window_d]
++  count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d window_d fault_d]
 + [band3 band2 band1 band0 done busy
-+  count7 count6 count5 count4 count3 count2 count1 count0 window] level
++  count7 count6 count5 count4 count3 count2 count1 count0 window fault] level
 .model level dac_bridge out_low=0 out_high=1.2 out_undef=0.6 input_load=1f
 + t_rise=50p t_fall=50p
 
@@ -56,7 +56,8 @@ let code = v(code)[last]
 let count = (128*v(count7)[last] + 64*v(count6)[last] + 32*v(count5)[last]
 + + 16*v(count4)[last] + 8*v(count3)[last] + 4*v(count2)[last]
 + + 2*v(count1)[last] + v(count0)[last]) / 1.2
-echo "cosim band $&code count $&count done_at $&t_done busy_fall_at $&t_busy_fall window_from $&t_open window_to $&t_close"
+let fault = v(fault)[last] / 1.2
+echo "cosim band $&code count $&count fault $&fault done_at $&t_done busy_fall_at $&t_busy_fall window_from $&t_open window_to $&t_close"
 if t_done < 0
   echo "cosim failed: done never rose"
   quit 1

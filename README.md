@@ -9,6 +9,14 @@ against a 40 MHz reference for 400 ns and binary-searches the bank code, so
 that the chosen band covers 2.40 to 2.48 GHz for a control voltage of 0.2 to
 1.0 V. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
+The IP takes a reference current of 50 uA at IREF, which it sinks into a PMOS
+diode from VDD. It must be made as a bandgap-derived voltage across an rppd
+resistor of this kit, as a SoC's bias generator usually makes it, so that it
+follows the rppd corner (about 45 uA at the high-resistance corner and 56 uA
+at the low one), and it must stay within 5% of that value. vco_tail mirrors
+it into rppd to set the varactors' bias, which is then a ratio of rppd
+resistors and holds over the corners.
+
 The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd and
 rhigh resistors and cap_cmim capacitors. Device sizes come from gm/ID tables made by
 `tables/gmid.py` and delay tables made by `tables/delay.py`. The coil is a
@@ -20,7 +28,8 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
                VDD
                 |
    IREF ---> [vco_tail] -- VS --> PMOS sources of vco_core
-   (50 uA)      |  VBP, VBV (replica)       IBN (prescaler bias, 100 uA)
+   (50 uA,      |  VBP, VBV (replica)       IBN (prescaler bias, 100 uA)
+   V_BG/rppd)
                 |                              |
         +------------------ vco_tank ---------|----------+
         | [vco_core]  NMOS pair DC cross-coupled          |
@@ -151,11 +160,22 @@ The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus
 Verilog, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`,
 Magic, Netgen and KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`. `make deps` installs the Python packages (pytest, numpy,
-matplotlib, gdstk and klayout), and both commands below run it first.
+matplotlib, gdstk and klayout), and each command below runs it first.
 
-Calibrate at typical and print the chosen band and its frequencies:
+Calibrate at typical on the model, with the logic, in about a minute, and
+print the chosen band, the calibration time and the tuning curve:
+
+    make calmodel
+
+Calibrate the whole VCO on transistors at typical, with the tank extracted,
+in about ten minutes of one core, and print the chosen band, its frequencies
+over the control range, the band step and the calibration's fault flag:
 
     make cal
+
+Both build what they need first (the Python packages, the logic, the model
+and the layout) and run at the nominal supply and reference alone. Each ends
+with the rows it met, from `signoff sim`.
 
 Run the tests and the whole sign-off, as CI does:
 

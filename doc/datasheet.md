@@ -22,7 +22,7 @@ The analog top level is the subcircuit `vco` in `spice/vco.spice`.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, substrate at VSS |
-| IREF | in | 50 uA reference current, sunk from the IP |
+| IREF | in | reference current into the IP, 50 uA at tt within 5%, made as a bandgap voltage across rppd so that it follows the rppd corner (about 45 uA at the high-resistance corner, 56 uA at the low one) |
 | VCTRL | in | control voltage, 0.2 to 1.0 V, higher is lower frequency |
 | B0 to B3 | in | band code from `band[3:0]`, higher is lower frequency |
 | TP, TN | out | tank nodes, to the coil and the prescaler |
@@ -39,6 +39,7 @@ The calibration logic is `vco_cal` in `rtl/vco_cal.sv`.
 | manual, band_in[3:0] | in | manual band mode, `band` follows `band_in` |
 | band[3:0] | out | bank code, to B0 to B3 |
 | done, busy | out | calibration state |
+| fault | out | asserted with `done` when a window read under 64 (DIV stalled), or when the search ended at code 15 with a last count of 125 or more or at code 0 with one of 119 or less |
 | count[7:0] | out | the last window's count |
 
 ## Operation
