@@ -21,9 +21,11 @@ READ_S = 25e-9
 STEP_PS = 15
 
 # The first trial code is read again after done, in manual mode at 0.6 V, and
-# compared with the first count window, which runs soonest after power-up.
+# compared with the first count window, which runs soonest after power-up. The
+# read waits 120 ns, since the varactor gates take some 30 ns to follow the
+# tank's common mode to the new code.
 FIRST_CODE = 8
-DRIFT_DWELL_S = 50e-9
+DRIFT_DWELL_S = 120e-9
 DRIFT_S = DRIFT_DWELL_S + READ_S
 
 # A level after a long jump dwells longer: the varactor gates and VBV each

@@ -132,11 +132,17 @@ the chip's own fill and not by a 122 um block.
 by KLayout's Python and placed with gdstk, from placement tables and straight
 wires. The cell is symmetric about a vertical axis, with TP on the left and
 TN on the right. The coil lands on TopMetal2 pins at the top edge, where the
-NMOS and PMOS pairs sit in common-centroid rows with their coupling MIMs. The
-varactor pair lies below them, mirrored about the axis, and the bank fills
+NMOS and PMOS pairs sit in common-centroid rows with their coupling MIMs.
+The rows are -AABB-BBAA- (NMOS) and -AABBBB-AAAABBBB-AAAABB- (PMOS), where -
+is a dummy gate tied to the row's source net, so both devices of a pair own
+equal drain and source stripes with sources at the row ends. The bank's gate
+lines run between the TP and TN trunks, and the extracted TP and TN wiring
+reads 98.96 and 98.92 fF (`signoff extract signoff/vco_tank.toml vco_tank`,
+summing every capacitor on each net). The varactor pair lies below them, mirrored about the axis, and the bank fills
 the bottom, with its 30 unit MIMs in common centroid by bit inside dummies and
 each switch in the channel between its two units. VS, VBP, VBV and VCTRL leave
-by the left edge towards vco_tail, and B0 to B3, VDD and VSS by the bottom
+by the left edge towards vco_tail (and run on to the right edge, so that TP
+and TN see the same lines), and B0 to B3, VDD and VSS by the bottom
 edge.
 
 | port | edge | meaning |
