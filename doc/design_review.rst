@@ -164,6 +164,79 @@ prescaler as schematics with estimated wire loads.
        fails exactly these checks and ends at code 15. logic_bench and logic_reset read zero failures and zero
        unknown outputs, and the planted keep-bit fault
        (``tests/faults/cal_keep_off_by_one.patch``) gives 368 failures.
+   * - DR12
+     - VREF is 6 x IREF into rppd and VBV one V_SG below it, so the varactor
+       step moved with IREF x R. Every bench fed an exact 50 uA, and a 10%
+       lower IREF cut the tuning below f(0.6 V) at ff_hot and 1.08 V from
+       96.8 to 78.5 MHz.
+     - serious
+     - The IP expects IREF as a bandgap voltage across an rppd resistor,
+       50 uA at tt within 5%, so it follows rppd's corner and VREF becomes a
+       ratio of rppd resistors. The benches make it that way at the pin, and
+       ``iref_tol`` sets the tolerance's ends.
+     - Rows at the adverse ends, found with short tuning runs in band 0 at
+       ss_hot (``doc/notes/reference-current.rst``): ``band_high_edge_iref_high``
+       and ``span_up_iref_high`` at ss_cold with IREF 5% high,
+       ``amplitude_iref_low`` at ss_hot with IREF 5% low, and the ff_hot rows at
+       1.08 V with IREF 5% low. @DR12
+   * - DR13
+     - The coil's series resistance had no temperature coefficient, and a
+       trial with the aluminium TC1 on it read 0.425 V of amplitude at
+       ss_hot, 6% above the row.
+     - serious
+     - coil/coil.py gives the series resistors tc1 = 2.50e-3/K, the kit's
+       3.53e-3/K less the skin effect's share, so Q falls from 10.0 to 8.96 at
+       85 C. The tail mirror has 25 units (1.25 mA at tt) instead of 20.
+     - ``tests/test_coil.py`` (Rs at -40, 27 and 85 C, the skin share, Q at
+       85 C by hand and in ngspice). @DR13
+   * - DR14
+     - With DIV stuck every window reads 0 and vco_cal ends done at band 0,
+       as a good calibration to code 0 does. A part beyond the bank's reach
+       ends done at 0 or 15.
+     - moderate
+     - A ``fault`` output, set with done when a window read under 64 counts,
+       or when the search ends at code 15 with a last count of 125 or more,
+       or at code 0 with one of 119 or less.
+     - The logic bench checks it in every case, among them the three
+       DIV-stopped cases, a DIV that stalls for one window, and both ends at
+       and beyond reach. The reset test covers it. The cal bench prints it,
+       held clear by ``calibration_status`` at every corner. @DR14
+   * - DR15
+     - The tank's own row fed vco_tank from an ideal 1 mA and fixed VBP and
+       VBV, and read 0.582 V at ss_hot where the whole circuit read 0.512 V.
+     - moderate
+     - benches/tank.sp includes vco_tail and feeds IREF as the other benches
+       do.
+     - ``tank_amplitude`` of signoff/vco_tank.toml. @DR15
+   * - DR16
+     - The PMOS finger order gave xmp1 both row-end drains (4 fF more on
+       TP), the bank's gate lines ran under the TP trunk (4 fF more), and the
+       pairs had no dummy gates.
+     - moderate
+     - Finger orders -AABB-BBAA- and -AABBBB-AAAABBBB-AAAABB- with dummy
+       gates tied to the row's source, gate lines between the trunks, switch
+       gates contacted near the axis and bias lines run on to the right edge.
+     - ``signoff extract signoff/vco_tank.toml vco_tank``: TP 98.96 fF and
+       TN 98.92 fF, drain junctions 26.60 um2 on both; drc and lvs of
+       signoff/vco_tank.toml.
+   * - DR17
+     - The cal bench's 10 ps step read the tank 0.2% slow, in f_lo's passing
+       direction. amp and tank read the amplitude at 45 to 60 ns, while the
+       varactor gates still recovered. The first count window read up to
+       11.5 MHz below later windows at the same code.
+     - serious
+     - The cal bench corrects its readings for the trapezoidal rule at the
+       run's own steps. amp and tank read at 100 to 130 ns, and amp refuses a
+       window whose halves differ by 0.2%. The first-window drift came from
+       the tail gate filter (20 kOhm, some 85 ns), now 5 kOhm. VMID also
+       moved to 0.6 VDD with a stiffer divider, because its bias PMOS was
+       near threshold at ss_cold and an off bit's nodes lagged there.
+     - ``doc/notes/time-step-dispersion.rst`` (a run at half the step),
+       ``tests/test_measure.py`` (the correction against a fixed and a mixed
+       step), ``tests/test_benches.py`` (steady amplitude), and the row
+       ``first_window_drift``, at most 2 MHz at tt and ss_cold. @DR17
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the
-first landing.
+first landing, and DR12 to DR17 from a review of the signed-off VCO, whose
+cases were checked against the files and, where a row says so, by a run of
+the landed benches with one change.

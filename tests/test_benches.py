@@ -196,7 +196,7 @@ def test_steps_read_the_end_of_their_own_level():
     assert [control for control, _, _ in cal.steps()] == list(cal.CONTROLS)
     for (_, start, stop), (_, begin, end) in zip(cal.steps(), cal.levels()):
         assert begin + 30e-9 <= start < stop == end
-    assert cal.levels()[0][1] == cal.LEVELS_S
+    assert cal.levels()[0][1] == pytest.approx(cal.LEVELS_S)
     assert cal.levels()[-1][2] == pytest.approx(cal.CAL_STOP_S)
 
 
