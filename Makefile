@@ -55,7 +55,7 @@ NOMINAL := --samples 0 --at vdd=1.2 --at iref_tol=1
 calmodel: deps rtl models layout
 	signoff sim signoff/vco.toml calmodel --corner $(CORNER) $(NOMINAL)
 
-cal: deps rtl layout
+cal: deps rtl models layout
 	signoff sim signoff/vco.toml cal --corner $(CORNER) $(NOMINAL)
 
 # calibration logic through the kit's stock OpenROAD flow, about a CPU minute
