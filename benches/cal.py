@@ -19,8 +19,8 @@ CAL_SAVE_S = 0.3e-6
 HOLD_S = 2.3e-6
 READ_S = 25e-9
 # The trapezoidal rule reads the tank some 0.2% slow at 10 ps, and every tank
-# reading is corrected for it at the run's own steps. Against a run at half
-# the step the corrected band edges agree within 1 MHz. The run costs nearly
+# reading is corrected for it at the run's own steps. The corrected band edges
+# agree with a run at 7.5 ps within 0.4 MHz at tt. The run costs nearly
 # the same at 7.5 or 15 ps (1946 and 1683 s at tt), because shorter steps take
 # fewer Newton iterations.
 STEP_PS = 10

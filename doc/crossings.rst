@@ -168,3 +168,45 @@ run of ``.ci/run`` at commit bd693d1 they read 0.548 V, 8.7 ns, 7.9998 to
 
 The other crossings were not run again after the wider varactor, which only
 adds tuning on both sides. Their cal figures above are from the narrower pair.
+
+Rerun with the hot coil and the reference that follows rppd
+------------------------------------------------------------
+
+The coil's temperature coefficient moves every hot crossing, and IREF, now a
+bandgap voltage over rppd, moves every crossing whose resistors differ from
+its transistors' pairing (about 10% more current with bcs resistors and 10%
+less with wcs). So every crossing moved. At commit c160d21 the crossings were
+run again with ``make crossings`` (each at its own supply and the nominal
+IREF), beside the whole sign-off run, at the lowest priority. These runs
+gave figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - ss_cold_bcs
+     - ff_hot_low
+     - ff_hot_wcs
+   * - presc: div_ratio, 2.0 to 3.0 GHz (7.99 to 8.01)
+     - 7.9997 to 7.9998
+     - 7.9998 to 7.9999
+     - 7.9993 to 7.9995
+   * - startup: t90_ns (at most 100 ns)
+     - 4.7 ns
+     - not run
+     - not run
+   * - supply: i_ma (at most 6 mA at tt)
+     - 2.43 mA
+     - not run
+     - not run
+
+The amp runs at every crossing, startup and supply at ff_hot_low and
+ff_hot_wcs, and cal at all three were not finished: at the lowest priority
+beside the sign-off run they reached their own time-outs or were stopped when
+the session's time ran short, so they gave no figure. The amplitude and
+stress at these crossings therefore stand on the earlier runs above, which
+had the cooler coil and a fixed IREF. At ff_hot_low the rows that bind there
+(both band edges and the tuning below) are kept in ``signoff/vco.toml`` at
+ff_hot with 1.08 V and IREF 5% low, and the amplitude, start-up and prescaler
+at ff_hot with 1.08 V, so that crossing is signed off at the run of
+``.ci/run`` itself.

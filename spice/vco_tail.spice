@@ -8,7 +8,7 @@ xmd IREF IREF VDD VDD sg13_lv_pmos w=10u l=0.25u ng=2 as=3.4p ad=1.7p ps=21.36u 
 
 * tail gate filter
 * 5 kOhm and 2 pF with the mirror gates: some 25 ns, so every bias is within
-* 1% of its final value 150 ns after power-up, before the first count window.
+* 2% of its final value 150 ns after power-up, before the first count window.
 * 20 kOhm took 0.5 us and read the first window 14 MHz low at ss_cold. The pole
 * at 6 MHz still takes the diode's noise off the tail above the offsets of use.
 xrf IREF GT VSS rppd w=0.5u l=9.5u

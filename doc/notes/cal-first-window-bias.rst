@@ -28,7 +28,7 @@ mid-rail barely conducts at ss_cold. The off nodes do lag there (0.43 V at
 window moved by only 0.4 MHz, so they are not what set the drift.
 
 Fix: the filter resistor is 5 kOhm (rppd 0.5 x 9.5 um). Every bias is within
-1% 150 ns after power-up. The same runs then read 2.43002 against
+2% 150 ns after power-up. The same runs then read 2.43002 against
 2.43023 GHz at tt and 2.39549 against 2.39590 GHz at ss_cold, 0.2 and 0.4 MHz.
 The cal bench now reads code 8 again by hand after done and prints
 ``first_window_drift_mhz``, which the project's row ``first_window_drift``

@@ -2,14 +2,42 @@ The trapezoidal rule reads an LC tank slow
 ==========================================
 
 The model in 16 bands read 2.44418 GHz in band 8 with 2 ps steps, 2.44285 GHz
-with 5 ps and 2.43965 GHz with 10 ps. The transistors behave the same: band 8
-read 2.44165 GHz with 10 ps steps and 2.4453 GHz with 5 ps. The trapezoidal
-rule maps an oscillation of w0 to (2/h) atan(w0 h / 2), about
-(w0 h)^2 / 12 low, which is 0.2% at 2.44 GHz and 10 ps. Both runs take the
-largest step allowed almost everywhere.
+with 5 ps and 2.43965 GHz with 10 ps. The transistors behave the same. The
+trapezoidal rule turns a resonance w by 2 atan(w h / 2) over a step h rather
+than by w h, so it reads about (w h)^2 / 12 low, 0.2% or 5 MHz at 2.44 GHz and
+10 ps. The cal bench took 10 ps steps and read its band edges 5 MHz low, which
+is the passing direction of the lowest frequency.
 
-Fix: the model benches and modelfit take 5 ps steps (0.05% low). The cal
-bench keeps 10 ps, because its ten extracted runs take most of the CI budget,
-so its frequencies read about 5 MHz low. The calibration is consistent with
-itself, since the logic counts the same simulated DIV, and the band edges
-keep margins of 12 MHz or more at every corner against that offset.
+Fix: the cal bench corrects every tank frequency it reads (f(0.6 V), the
+control levels and the band step) for the rule's phase error, solving for the
+w whose phase over the run's own saved steps matches the cycles counted
+(``trapezoid_frequency`` in benches/measure.py). The count window is compared
+with the uncorrected frequency, since the logic counts the simulated DIV. The
+model benches and modelfit keep 5 ps steps.
+
+The correction was checked at three steps, at tt with nominal supply and
+IREF on the extracted tank. The 15 and 7.5 ps runs are
+``signoff sim signoff/vco.toml cal --corner tt --samples 0 --at vdd=1.2 --at
+iref_tol=1 --at step_ps=N`` at commit ad05d20, and the 10 ps run is the tt run
+of ``.ci/run`` at commit c160d21, which differs from ad05d20 only in a longer
+dwell before the first code's read by hand:
+
+=================  ===========  ===========  ===========  ==================
+figure             15 ps        10 ps        7.5 ps       10 against 7.5 ps
+=================  ===========  ===========  ===========  ==================
+f(0.6 V)           2.4358 GHz   2.4353 GHz   2.4350 GHz   0.3 MHz
+lowest frequency   2.3519 GHz   2.3522 GHz   2.3526 GHz   0.4 MHz
+highest frequency  2.5280 GHz   2.5281 GHz   2.5284 GHz   0.3 MHz
+tuning above       107.95 MHz   108.06 MHz   108.40 MHz   0.3 MHz
+tuning below, net  108.08 MHz   107.82 MHz   107.38 MHz   0.4 MHz
+correction         7.50 MHz     4.73 MHz     2.66 MHz
+=================  ===========  ===========  ===========  ==================
+
+Against the run at half its step, the 15 ps run differs by up to 0.8 MHz.
+The error left falls as the square of the step, so it is about 4/3 of that
+difference at 15 ps (1.1 MHz), half a MHz at 10 ps and a quarter at 7.5 ps,
+and the 10 ps run lies within 0.4 MHz of the 7.5 ps one. The three runs took
+the same CPU time within 16% (1683 s at 15 ps, 1946 s at 7.5 ps), because
+shorter steps take fewer Newton iterations, so the bench keeps 10 ps. A run at
+5 ps, started beside the whole sign-off run, was stopped by its own time-out
+and gave no figure.

@@ -117,6 +117,12 @@ and an XSPICE divide-by-8.
 
 ## Logic
 
+Besides the band, `done` and the last count, `rtl/vco_cal.sv` asserts `fault`
+with `done` when a window read under 64 counts (DIV stalled or never
+started), or when the search ended at code 15 with a last count of 125 or
+more, or at code 0 with one of 119 or less (the part is out of the bank's
+reach). The cal bench prints it at every corner, where it must read clear.
+
 `rtl/vco_cal.sv` is checked by a self-checking Icarus testbench around a
 behavioural VCO (`benches/vco_cal_tb.sv`) and a reset test that fails on any
 unknown output (`benches/vco_cal_reset_tb.sv`), both run by the logic bench.
@@ -168,13 +174,13 @@ Magic, Netgen and KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`. `make deps` installs the Python packages (pytest, numpy,
 matplotlib, gdstk and klayout), and each command below runs it first.
 
-Calibrate at typical on the model, with the logic, in about a minute, and
-print the chosen band, the calibration time and the tuning curve:
+Calibrate at typical on the model, with the logic, in two to three minutes,
+and print the chosen band, the calibration time and the tuning curve:
 
     make calmodel
 
 Calibrate the whole VCO on transistors at typical, with the tank extracted,
-in about ten minutes of one core, and print the chosen band, its frequencies
+in about half an hour of one core, and print the chosen band, its frequencies
 over the control range, the band step and the calibration's fault flag:
 
     make cal

@@ -110,23 +110,30 @@ loss from the operating point and both amplitudes. In all 16 bands at 0.6 V
 the model agrees with the extracted transistors within 0.121% at tt (worst in band 15, run at 11ae166).
 
 The figures below are from `make mismatch` (calmodel at tt, nominal and 20
-fixed-seed mismatch samples), recorded in `doc/data/mismatch.csv` at commit
-5195136 with the datasheet scripts not yet committed. All 21 runs settled in
+fixed-seed mismatch samples), recorded in `doc/data/mismatch.csv` from a run
+at commit ad05d20 with the coil's temperature coefficient, IREF from a
+bandgap voltage over rppd and the 25-unit tail. All 21 runs settled in
 2.170 us.
 
 | figure | nominal | over the 20 samples |
 |---|---|---|
-| band chosen | 8 | 8 in 18 samples, 9 in 2 |
-| f(0.6 V) - 2.44 GHz at the reset code 0, before calibration | +248.6 MHz | +242 to +257 MHz |
-| f(0.6 V) - 2.44 GHz at code 8, before calibration | +4.4 MHz | +0.4 to +10.9 MHz |
-| f(0.6 V) - 2.44 GHz after calibration | +4.3 MHz | -15.8 to +9.2 MHz |
-| KVCO in the calibrated band, 0.2 to 1.0 V | 100 to 521 MHz/V | 89 to 534 MHz/V |
+| band chosen | 8 | 8 in 19 samples, 7 in 1 |
+| f(0.6 V) - 2.44 GHz at the reset code 0, before calibration | +239.3 MHz | +233.6 to +249.3 MHz |
+| f(0.6 V) - 2.44 GHz at code 8, before calibration | -8.9 MHz | -13.7 to -0.5 MHz |
+| f(0.6 V) - 2.44 GHz after calibration | -8.9 MHz | -11.8 to +13.8 MHz |
+| KVCO in the calibrated band, 0.2 to 1.0 V | 150 to 404 MHz/V | 130 to 418 MHz/V |
 
-In samples 12 and 20 code 8 ran 10.6 and 10.9 MHz above 2.44 GHz but read
-below 122 counts in its window, so the search went on to band 9, which lands
-15.8 MHz low. The binary search keeps the last band at or above 2.44 GHz by
-count, not the nearest one. KVCO peaks near 0.65 V, where the varactors turn
-from depletion to inversion.
+A window's count is the whole number of DIV periods in its 400 ns plus the
+edge that opens it, so a code that runs 121.3 to 121.6 periods (2.426 to
+2.431 GHz) reads 121 or 122 depending on the phase of DIV against the
+reference. In the nominal run code 8 ran 121.56 periods and read 122, so bit 3
+was kept, and codes 12, 10 and 9 (116.5, 119.0 and 120.2 periods) were
+dropped, which leaves band 8 at -8.9 MHz. In sample 8 code 8 ran 121.32
+periods and read 121, so bit 3 was dropped, and codes 4, 6 and 7 (127.0, 124.1
+and 122.7 periods) were kept, which ends in band 7 at +13.8 MHz. Both are
+within one band step of 2.44 GHz, as the search promises. The periods were
+read from each run's model waveform over its count windows. KVCO peaks near
+0.65 V, where the varactors turn from depletion to inversion.
 
 ![Tuning curves of the 16 bands on the model, with the extracted points](vco_tuning.png)
 
@@ -142,12 +149,17 @@ from depletion to inversion.
 
 The drawn cell is 38,038 um2. TP and TN leave by the top edge on TopMetal2
 towards the coil, VS, VBP, VBV and VCTRL by the left edge towards vco_tail,
-and B0 to B3, VDD and VSS by the bottom edge.
+and B0 to B3, VDD and VSS by the bottom edge. Both devices of each core pair
+own equal drain and source stripes, with a dummy gate at each row end, and the
+extracted wiring of TP and TN reads 98.96 and 98.92 fF (`signoff extract
+signoff/vco_tank.toml vco_tank` at commit c160d21).
 
 ## Notes
 
 - The cal bench takes 10 ps steps, at which the trapezoidal rule reads an LC
-  tank about 0.2% (5 MHz) slow. The model benches take 5 ps steps (0.05%).
+  tank about 0.2% (5 MHz) slow, and corrects its frequencies for that at the
+  run's own steps, to within about half a MHz. The model benches take 5 ps
+  steps (0.05%).
 - The phase noise is a Leeson estimate from .noise and the coil's Q, because
   ngspice has no periodic noise analysis.
 - The coil is a lumped model, not drawn. Its inductance and loss come from
