@@ -178,7 +178,11 @@ prescaler as schematics with estimated wire loads.
        ss_hot (``doc/notes/reference-current.rst``): ``band_high_edge_iref_high``
        and ``span_up_iref_high`` at ss_cold with IREF 5% high,
        ``amplitude_iref_low`` at ss_hot with IREF 5% low, and the ff_hot rows at
-       1.08 V with IREF 5% low. @DR12
+       1.08 V with IREF 5% low. In the run of ``.ci/run``
+       at 633d833, IREF 5% high at ss_cold read a highest frequency of 2.514 GHz
+       and 94.0 MHz of tuning above; IREF 5% low at ss_hot read 0.482 V of
+       amplitude; and ff_hot at 1.08 V with IREF 5% low read 2.379 and
+       2.567 GHz and 81.3 MHz of net tuning below.
    * - DR13
      - The coil's series resistance had no temperature coefficient, and a
        trial with the aluminium TC1 on it read 0.425 V of amplitude at
@@ -188,7 +192,10 @@ prescaler as schematics with estimated wire loads.
        3.53e-3/K less the skin effect's share, so Q falls from 10.0 to 8.96 at
        85 C. The tail mirror has 25 units (1.25 mA at tt) instead of 20.
      - ``tests/test_coil.py`` (Rs at -40, 27 and 85 C, the skin share, Q at
-       85 C by hand and in ngspice). @DR13
+       85 C by hand and in ngspice). Every row was rerun with the hot coil in
+       the run of ``.ci/run`` at 633d833: the worst amplitude is 0.509 V
+       (ss_hot), the largest device voltage 1.342 V (ff_cold), the tail's
+       headroom 0.214 V (ss_cold) and the supply 2.48 mA at tt.
    * - DR14
      - With DIV stuck every window reads 0 and vco_cal ends done at band 0,
        as a good calibration to code 0 does. A part beyond the bank's reach
@@ -200,14 +207,18 @@ prescaler as schematics with estimated wire loads.
      - The logic bench checks it in every case, among them the three
        DIV-stopped cases, a DIV that stalls for one window, and both ends at
        and beyond reach. The reset test covers it. The cal bench prints it,
-       held clear by ``calibration_status`` at every corner. @DR14
+       held clear by ``calibration_status`` at every corner. In the run of
+       ``.ci/run`` at 633d833 it read 0 at every corner and mismatch sample.
    * - DR15
      - The tank's own row fed vco_tank from an ideal 1 mA and fixed VBP and
        VBV, and read 0.582 V at ss_hot where the whole circuit read 0.512 V.
      - moderate
      - benches/tank.sp includes vco_tail and feeds IREF as the other benches
        do.
-     - ``tank_amplitude`` of signoff/vco_tank.toml. @DR15
+     - ``tank_amplitude`` of signoff/vco_tank.toml. In the run of
+       ``.ci/run`` at 633d833 it read 0.727 V at tt and 0.546 V at ss_hot in
+       band 15 at 0.6 V, where the amp bench, the worst of bands 0 and 15
+       over the control range, read 0.509 V at ss_hot.
    * - DR16
      - The PMOS finger order gave xmp1 both row-end drains (4 fF more on
        TP), the bank's gate lines ran under the TP trunk (4 fF more), and the
@@ -231,10 +242,13 @@ prescaler as schematics with estimated wire loads.
        the tail gate filter (20 kOhm, some 85 ns), now 5 kOhm. VMID also
        moved to 0.6 VDD with a stiffer divider, because its bias PMOS was
        near threshold at ss_cold and an off bit's nodes lagged there.
-     - ``doc/notes/time-step-dispersion.rst`` (a run at half the step),
+     - ``doc/notes/time-step-dispersion.rst`` (runs at 7.5 and 5 ps, the
+       code read by hand after done within 0.23 MHz of the 5 ps run),
        ``tests/test_measure.py`` (the correction against a fixed and a mixed
        step), ``tests/test_benches.py`` (steady amplitude), and the row
-       ``first_window_drift``, at most 2 MHz at tt and ss_cold. @DR17
+       ``first_window_drift``, at most 2 MHz at tt and ss_cold. In the run of
+       ``.ci/run`` at 633d833 it read 0.49 MHz at tt and 0.39 MHz at
+       ss_cold.
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the
 first landing, and DR12 to DR17 from a review of the signed-off VCO, whose

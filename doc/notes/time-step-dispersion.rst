@@ -38,6 +38,22 @@ The error left falls as the square of the step, so it is about 4/3 of that
 difference at 15 ps (1.1 MHz), half a MHz at 10 ps and a quarter at 7.5 ps,
 and the 10 ps run lies within 0.4 MHz of the 7.5 ps one. The three runs took
 the same CPU time within 16% (1683 s at 15 ps, 1946 s at 7.5 ps), because
-shorter steps take fewer Newton iterations, so the bench keeps 10 ps. A run at
-5 ps, started beside the whole sign-off run, was stopped by its own time-out
-and gave no figure.
+shorter steps take fewer Newton iterations, so the bench keeps 10 ps.
+
+A run at 5 ps, half the bench's step, came later (the same command with
+``--at step_ps=5`` at commit 633d833, whose benches and circuits are those of
+c160d21; 1718 s of CPU). Its counts ran some 0.2 periods higher, because its
+uncorrected tank reads 3.5 MHz faster, and the search chose band 7 instead of 8,
+so its band edges belong to another band. The code 8 read by hand after done
+compares like with like:
+
+=============================  ===========  ===========
+figure                         10 ps        5 ps
+=============================  ===========  ===========
+code 8 at 0.6 V, as simulated  2.43046 GHz  2.43374 GHz
+correction                     4.73 MHz     1.22 MHz
+code 8 at 0.6 V, corrected     2.43519 GHz  2.43496 GHz
+=============================  ===========  ===========
+
+The corrected readings agree within 0.23 MHz, so the error left at 10 ps is
+about 0.3 MHz, well inside the 1 MHz that the band edges and spans may carry.

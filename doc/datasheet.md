@@ -62,7 +62,7 @@ worse of these landings.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 11ae166, whose `signoff run signoff/vco.toml` and
+commit 633d833, whose `signoff run signoff/vco.toml` and
 `signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`. "Extracted
 layout" means the drawn vco_tank extracted, with the coil model, and the tail
 and prescaler as schematics with estimated wire loads. "Schematic" means
@@ -72,32 +72,37 @@ where the row has them.
 
 | figure | limit | typical | worst (where) | origin | bench |
 |---|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.348 GHz | 2.379 GHz (ff_hot) | extracted layout | cal |
-| calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.503 GHz (ss_cold) | extracted layout | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 3.6 MHz | | extracted layout | cal |
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.352 GHz | 2.366 GHz (ff_hot) | extracted layout | cal |
+| calibrated band, highest frequency | at least 2.48 GHz | 2.528 GHz | 2.520 GHz (ss_cold) | extracted layout | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 4.7 MHz | | extracted layout | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted layout | cal |
-| count window against measured frequency | at most 1 count | 0.17 | 0.66 (ss_hot) | extracted layout | cal |
-| tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 83 MHz (ss_cold) | extracted layout | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 112 MHz | 81 MHz (ff_hot) | extracted layout | cal |
-| tank amplitude, peak differential | at least 0.4 V | 0.586 V | 0.512 V (ss_hot) | extracted layout | amp |
-| start-up from a 1 mV kick, band 15 | at most 100 ns | 7.6 ns | 10.0 ns (ss_hot) | extracted layout | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9996 | 7.9988 (ss_cold, 2.5 GHz) | schematic | presc |
-| core and prescaler supply current | at most 6 mA at tt | 2.23 mA | | extracted layout | supply |
+| count window against measured frequency | at most 1 count | 0.79 | 0.79 (tt) | extracted layout | cal |
+| tuning above f(0.6 V) | at least 60 MHz | 108 MHz | 100 MHz (ss_cold) | extracted layout | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 108 MHz | 94 MHz (ff_hot) | extracted layout | cal |
+| calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted layout | cal |
+| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.49 MHz | 0.49 MHz (tt; 0.39 MHz at ss_cold) | extracted layout | cal |
+| tank amplitude, peak differential | at least 0.4 V | 0.693 V | 0.509 V (ss_hot) | extracted layout | amp |
+| start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 9.7 ns (ss_hot) | extracted layout | startup |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9984 (ss_cold, 2.5 GHz) | schematic | presc |
+| core and prescaler supply current | at most 6 mA at tt | 2.48 mA | | extracted layout | supply |
 | largest device gate-drain or gate-source voltage | at most 1.5 V | 1.22 V | 1.34 V (ff_cold) | extracted layout | amp |
-| lowest frequency, ff_hot at 1.08 V | at most 2.40 GHz |  | 2.387 GHz | extracted layout | cal |
-| highest frequency, ff_hot at 1.08 V | at least 2.48 GHz |  | 2.582 GHz | extracted layout | cal |
-| tuning below f(0.6 V) less one step, ff_hot at 1.08 V | at least 60 MHz |  | 73 MHz | extracted layout | cal |
-| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.548 V | extracted layout | amp |
-| start-up, ff_hot at 1.08 V | at most 100 ns |  | 8.7 ns | extracted layout | startup |
-| prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 (3.0 GHz) | schematic | presc |
-| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 10 | model, from the extracted tank | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.121% (band 15) | | model, from the extracted tank | modelfit |
+| highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.514 GHz | extracted layout | cal |
+| tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 94 MHz | extracted layout | cal |
+| tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.482 V | extracted layout | amp |
+| lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.379 GHz | extracted layout | cal |
+| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.567 GHz | extracted layout | cal |
+| tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 81 MHz | extracted layout | cal |
+| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.644 V | extracted layout | amp |
+| start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.5 ns | extracted layout | startup |
+| prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
+| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 9 | model, from the extracted tank | calmodel |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.405% (band 0) | | model, from the extracted tank | modelfit |
 | logic testbench, failed checks | 0 | 0 | | RTL | logic |
 | reset test, unknown outputs | 0 | 0 | | RTL | logic |
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
-| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.632 V | 0.582 V (ss_hot) | extracted layout | tank |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.3 dBc/Hz | | extracted layout | pnoise |
+| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.727 V | 0.546 V (ss_hot) | extracted layout | tank |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.5 dBc/Hz | | extracted layout | pnoise |
 
 ## From the model
 
@@ -107,7 +112,7 @@ extracted vco_tank at the same corner and sample: capacitance per bit and the
 varactor's large-signal curve from a sine drive at the oscillation amplitude,
 a swing term from two drive amplitudes, and the core's gm, current limit and
 loss from the operating point and both amplitudes. In all 16 bands at 0.6 V
-the model agrees with the extracted transistors within 0.121% at tt (worst in band 15, run at 11ae166).
+the model agrees with the extracted transistors within 0.405% at tt (worst in band 0, the modelfit run of `.ci/run` at 633d833).
 
 The figures below are from `make mismatch` (calmodel at tt, nominal and 20
 fixed-seed mismatch samples), recorded in `doc/data/mismatch.csv` from a run
@@ -161,6 +166,11 @@ signoff/vco_tank.toml vco_tank` at commit c160d21).
   run's own steps, to within about half a MHz. The model benches take 5 ps
   steps (0.05%).
 - The phase noise is a Leeson estimate from .noise and the coil's Q, because
-  ngspice has no periodic noise analysis.
+  ngspice has no periodic noise analysis. In the pnoise run of `.ci/run` at
+  633d833 it read -107.5 dBc/Hz at 1 MHz with a noise factor of 7.0 and a
+  flicker corner of 10.4 MHz. Under the 1/f line sits white noise of the
+  PMOS gate-bias resistors, which reaches the tank through the PMOS gm below
+  the coupling capacitors' corner: at 1 MHz they give 79% of the core's
+  noise power.
 - The coil is a lumped model, not drawn. Its inductance and loss come from
   the spiral's geometry in `coil/coil.py`.
