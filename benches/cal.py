@@ -74,7 +74,7 @@ ven EN 0 pwl(0 0 30n 0 30.2n {vdd})
 vman MAN 0 pwl({manual})
 vlo LO 0 0
 
-xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+xvco VDD 0 IREF VDD ISET0 ISET1 VCTRL B0 B1 B2 B3 TP TN DIV vco
 cdiv DIV 0 5f
 
 * logic: bridges with their delays set, since XSPICE's default is 1 ns

@@ -14,18 +14,25 @@ LANDING_HIGH_HZ = 2.46e9
 
 # IREF as the SoC's bias generator makes it: a bandgap-derived 0.6 V across an
 # rppd resistor, 50 uA at tt, following the rppd corner. SIGNOFF_IREF_TOL
-# scales it to an end of its tolerance.
+# scales it to an end of its tolerance. The sink runs out of headroom in the
+# last 0.1 V above VSS, where the IP parks the pin while EN is low.
 REFERENCE = """vbg BG 0 {source}
 xrbg BG BGS 0 rppd w=1u l=46.4u
 vbgs BGS 0 0
-fref IREF 0 vbgs 1
+bref IREF 0 i=i(vbgs)*(1-exp(-max(v(IREF),0)/25m))
 rref IREF 0 1meg
 """
 REFERENCE_V = 0.6
 
+# ISET[1:0] from the supply; code 2 is the default tail
+SETTING = """eiset0 ISET0 0 VDD 0 {low}
+eiset1 ISET1 0 VDD 0 {high}
+"""
+DEFAULT_SETTING = 2
+
 
 def reference(ramp_s=None, environment=None):
-    """Deck lines of the IREF source, stepped up over ramp_s when given."""
+    """Deck lines of the IREF source, stepped up over ramp_s when given, and of the ISET setting."""
     environment = os.environ if environment is None else environment
     try:
         tolerance = float(environment.get("SIGNOFF_IREF_TOL", "1"))
@@ -35,7 +42,20 @@ def reference(ramp_s=None, environment=None):
         raise MeasureError(f"SIGNOFF_IREF_TOL {tolerance} is not a tolerance factor")
     level = REFERENCE_V * tolerance
     source = f"pwl(0 0 {ramp_s * 1e9:g}n {level:.6g})" if ramp_s else f"{level:.6g}"
-    return REFERENCE.format(source=source)
+    return REFERENCE.format(source=source) + setting(environment)
+
+
+def setting(environment=None):
+    """Deck lines that drive ISET0 and ISET1 with SIGNOFF_ISET, the default when unset."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_ISET", str(DEFAULT_SETTING))
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_ISET is not a number: {text!r}") from None
+    if code != float(text) or not 0 <= code <= 3:
+        raise MeasureError(f"SIGNOFF_ISET {text} is not a code from 0 to 3")
+    return SETTING.format(low=code & 1, high=code >> 1)
 
 
 class MeasureError(ValueError):

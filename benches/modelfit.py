@@ -34,7 +34,7 @@ rsup SUP VDD 0.2
 vctl CTL 0 0.6
 rctl CTL VCTRL 1k
 {bits}
-xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+xvco VDD 0 IREF VDD ISET0 ISET1 VCTRL B0 B1 B2 B3 TP TN DIV vco
 cdiv DIV 0 5f
 ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 

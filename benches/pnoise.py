@@ -24,9 +24,10 @@ vsup VDD 0 {vdd}
 vctl CTL 0 dc 0.6 ac 1
 rctl CTL VCTRL 1k
 {bits}
-xtail IREF VS IBN VBP VBV VDD 0 vco_tail
+xtail IREF VDD ISET0 ISET1 VS IBN VBP VBV VDDT VDD 0 vco_tail
 rbn IBN 0 3k
-xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank
+xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDDT 0 vco_tank
+xrest TP TN VDD VDD 0 vco_rest
 rshort TP TN 1 noisy=0
 .control
 noise v(tp,tn) vctl dec 10 1k 3g 1
@@ -51,7 +52,7 @@ rsup SUP VDD 0.2
 vctl CTL 0 0.6
 rctl CTL VCTRL 1k
 {bits}
-xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+xvco VDD 0 IREF VDD ISET0 ISET1 VCTRL B0 B1 B2 B3 TP TN DIV vco
 cdiv DIV 0 5f
 ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 

@@ -16,17 +16,22 @@ rsup SUP VDD 0.2
 vbg BG 0 pwl(0 0 20n {0.6*iref_tol})
 xrbg BG BGS 0 rppd w=1u l=46.4u
 vbgs BGS 0 0
-fref IREF 0 vbgs 1
+bref IREF 0 i=i(vbgs)*(1-exp(-max(v(IREF),0)/25m))
 rref IREF 0 1meg
 
+* tail setting, code 2 by default
+.param iset=2
+eiset0 ISET0 0 VDD 0 {iset-2*floor(iset/2)}
+eiset1 ISET1 0 VDD 0 {floor(iset/2)}
+
 * tail bias, core tail loaded as the tank would
-xtail IREF VS IBT VBP VBV VDD 0 vco_tail
+xtail IREF VDD ISET0 ISET1 VS IBT VBP VBV VDDT VDD 0 vco_tail
 rvs VS 0 400
 
 * prescaler, its supply and bias sensed
 vsense VDD VDDP 0
 vbias IBT IBN 0
-xpresc TP TN DIV IBN VDDP 0 presc
+xpresc TP TN DIV IBN VDDP VDDP 0 presc
 
 * logic input pin
 cdiv DIV 0 10f

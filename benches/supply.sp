@@ -13,8 +13,13 @@ rsup SUP VDD 0.2
 vbg BG 0 {0.6*iref_tol}
 xrbg BG BGS 0 rppd w=1u l=46.4u
 vbgs BGS 0 0
-fref IREF 0 vbgs 1
+bref IREF 0 i=i(vbgs)*(1-exp(-max(v(IREF),0)/25m))
 rref IREF 0 1meg
+
+* tail setting, code 2 by default
+.param iset=2
+eiset0 ISET0 0 VDD 0 {iset-2*floor(iset/2)}
+eiset1 ISET1 0 VDD 0 {floor(iset/2)}
 
 * control and band 8, the code logic drives from the same supply
 vctl CTL 0 0.6
@@ -25,7 +30,7 @@ rb1 LO B1 2k
 rb2 LO B2 2k
 rb3 SUP B3 2k
 
-xvco VDD 0 IREF VCTRL B0 B1 B2 B3 TP TN DIV vco
+xvco VDD 0 IREF VDD ISET0 ISET1 VCTRL B0 B1 B2 B3 TP TN DIV vco
 cdiv DIV 0 5f
 
 * start-up kick

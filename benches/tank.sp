@@ -11,11 +11,16 @@ rsup SUP VDD 0.2
 vbg BG 0 0.6
 xrbg BG BGS 0 rppd w=1u l=46.4u
 vbgs BGS 0 0
-fref IREF 0 vbgs 1
+bref IREF 0 i=i(vbgs)*(1-exp(-max(v(IREF),0)/25m))
 rref IREF 0 1meg
 
+* tail setting, code 2 by default
+.param iset=2
+eiset0 ISET0 0 VDD 0 {iset-2*floor(iset/2)}
+eiset1 ISET1 0 VDD 0 {floor(iset/2)}
+
 * tail mirror and bias voltages, the prescaler's bias into its input resistors
-xtail IREF VS IBN VBP VBV VDD 0 vco_tail
+xtail IREF VDD ISET0 ISET1 VS IBN VBP VBV VDDT VDD 0 vco_tail
 rbn IBN 0 3k
 
 * control and band 15, through source and driver impedance
@@ -27,7 +32,7 @@ rb1 B B1 2k
 rb2 B B2 2k
 rb3 B B3 2k
 
-xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank
+xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDDT 0 vco_tank
 xcoil TP TN 0 coil
 
 * prescaler input, 40 fF a side

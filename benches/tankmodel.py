@@ -35,10 +35,11 @@ COMMON_CYCLES = 12
 BLOCKS = """.include {root}/spice/presc.spice
 vsup VDD 0 {vdd}
 {reference}
-xtail IREF VST IBN VBP VBV VDD 0 vco_tail
+xtail IREF VDD ISET0 ISET1 VST IBN VBP VBV VDDT VDD 0 vco_tail
 vtail VST VS 0
-xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDD 0 vco_tank
-xpresc TP TN DIV IBN VDD 0 presc
+xtank TP TN VS VBP VBV VCTRL B0 B1 B2 B3 VDDT 0 vco_tank
+xrest TP TN VDD VDD 0 vco_rest
+xpresc TP TN DIV IBN VDD VDD 0 presc
 cdiv DIV 0 5f
 """
 

@@ -1,6 +1,6 @@
 * presc_c2c: CML to CMOS, a mirror-loaded pair and an inverter
 
-.subckt presc_c2c INP INN OUT IBN VDD VSS
+.subckt presc_c2c INP INN OUT IBN EN VDD VSS
 
 * tail, 100 uA: the 12 um of presc_cml2's diode, 1:1
 xmt TAIL IBN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
@@ -18,6 +18,11 @@ xm4 Y D VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.6
 * PMOS lifts the threshold to meet it and keeps the duty cycle within 40 to 55%.
 xm5 OUT Y VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm6 OUT Y VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* power-down, OUT held low
+* Y would float between two off devices once the tail is off, so the least
+* PMOS holds it at VDD. It adds some 0.1 fF to Y.
+xm7 Y EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire load, estimated until drawn
 xwy Y VSS cparasitic c=1f

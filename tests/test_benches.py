@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import amp  # noqa: E402
 import cal  # noqa: E402
 import measure  # noqa: E402
+import pdown  # noqa: E402
 import startup  # noqa: E402
 
 VDD = 1.2
@@ -255,3 +256,18 @@ def test_amplitude_is_read_only_where_steady():
         amp.steady_amplitude(time, growing, *amp.WINDOW_S)
     with pytest.raises(measure.MeasureError):
         amp.steady_amplitude(time, steady[::-1] * (1 - 0.01 * (time - 100e-9) / 30e-9), *amp.WINDOW_S)
+
+
+def test_pdown_figures_from_a_tank_woken_at_80_ns(tmp_path):
+    time = np.arange(0, 300e-9, 5e-12)
+    grow = np.where(time > 80e-9, 1 - np.exp(-(time - 80e-9) / 10e-9), 0.0)
+    half = 0.3 * grow * np.sin(2 * np.pi * 2.3e9 * time)
+    columns = {name: np.zeros_like(time) for name in amp.NAMES}
+    columns.update({"time": time, "v(tp)": 0.5 + half, "v(tn)": 0.5 - half,
+                    "v(vdd)": np.full_like(time, 1.2), "v(xvco.vs)": np.full_like(time, 0.9)})
+    write(tmp_path / "pdown.txt", {"time": time, **{name: columns[name] for name in amp.NAMES}})
+    figures, device = pdown.figures(tmp_path)
+    assert figures["vpk_steady"] == pytest.approx(0.6, rel=0.01)
+    assert figures["vsd_tail_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["vsd_pmos_v"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["stress_v"] == pytest.approx(1.2, abs=1e-6)

@@ -218,3 +218,21 @@ def test_reference_scales_with_its_tolerance():
 def test_reference_refuses_a_garbled_tolerance(value):
     with pytest.raises(measure.MeasureError):
         measure.reference(environment={"SIGNOFF_IREF_TOL": value})
+
+
+@pytest.mark.parametrize("code, low, high", [("0", 0, 0), ("1", 1, 0), ("2", 0, 1), ("3", 1, 1)])
+def test_setting_drives_each_code_from_the_supply(code, low, high):
+    lines = measure.setting(environment={"SIGNOFF_ISET": code})
+    assert f"eiset0 ISET0 0 VDD 0 {low}\n" in lines
+    assert f"eiset1 ISET1 0 VDD 0 {high}\n" in lines
+
+
+def test_setting_defaults_to_code_2_and_rides_with_the_reference():
+    assert measure.setting(environment={}) == measure.setting(environment={"SIGNOFF_ISET": "2"})
+    assert measure.reference(environment={}).endswith(measure.setting(environment={}))
+
+
+@pytest.mark.parametrize("value", ["4", "-1", "1.5", "two"])
+def test_setting_refuses_a_code_out_of_range(value):
+    with pytest.raises(measure.MeasureError):
+        measure.setting(environment={"SIGNOFF_ISET": value})

@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Figures of the pdown bench from the waveforms that benches/pdown.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import amp  # noqa: E402
+import measure  # noqa: E402
+
+EN_S = 80e-9
+WINDOW_S = (240e-9, 300e-9)
+
+
+def figures(folder):
+    columns = measure.read_wrdata(Path(folder) / "pdown.txt", amp.NAMES)
+    time = columns["time"]
+    difference = columns["v(tp)"] - columns["v(tn)"]
+    inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
+    common = (columns["v(tp)"] + columns["v(tn)"]) / 2
+
+    # stress over the whole wake-up, since the envelope may overshoot its final value
+    awake = {name: values[time >= EN_S] for name, values in columns.items()}
+    worst, device = amp.stress(awake)
+    return {
+        "vpk_steady": amp.steady_amplitude(time, difference, *WINDOW_S),
+        "stress_v": worst,
+        "vsd_tail_v": float(np.mean(columns["v(vdd)"][inside] - columns["v(xvco.vs)"][inside])),
+        "vsd_pmos_v": float(np.mean(columns["v(xvco.vs)"][inside] - common[inside])),
+    }, device
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("pdown.py: give the run folder, or set SIGNOFF_DIR")
+    values, device = figures(folder)
+    for name, value in values.items():
+        print(f"{name} = {value:.5g}")
+    print(f"* largest stress on the {device}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
