@@ -12,7 +12,9 @@ import amp  # noqa: E402
 import measure  # noqa: E402
 
 EN_S = 80e-9
-WINDOW_S = (240e-9, 300e-9)
+# The envelope settles with the varactor gates' bias, some 30 ns at a time,
+# so the steady read comes 200 ns after EN.
+WINDOW_S = (280e-9, 340e-9)
 
 
 def figures(folder):

@@ -49,7 +49,7 @@ set wr_vecnames
 save i(vsup) v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2)
 + v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3)
 + v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
-tran 10p 300n
+tran 10p 340n
 wrdata pdown.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2) v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3) v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
 
 * off current, after the nodes have settled
@@ -58,20 +58,20 @@ let idd_off_ua = -1e6 * i_off
 
 * final amplitude, from two halves of a window that must agree within 2%
 let vd = abs(v(tp) - v(tn))
-meas tran vpk_early max vd from=240n to=270n
-meas tran vpk_late max vd from=270n to=300n
+meas tran vpk_early max vd from=280n to=310n
+meas tran vpk_late max vd from=310n to=340n
 let vpk_final = vpk_late
 let v90 = 0.9 * vpk_final
 
 * wake-up, the whole window after EN when unsteady, low or never reached
-let t_reach = 300e-9
+let t_reach = 340e-9
 meas tran t_reach when vd=$&v90 rise=1 td=80n
 let t_wake_ns = 1e9 * (t_reach - 80e-9)
 if abs(vpk_late - vpk_early) > 0.02 * vpk_late
-  let t_wake_ns = 220
+  let t_wake_ns = 260
 end
 if vpk_final < 0.4
-  let t_wake_ns = 220
+  let t_wake_ns = 260
 end
 print idd_off_ua
 print vpk_final

@@ -259,7 +259,7 @@ def test_amplitude_is_read_only_where_steady():
 
 
 def test_pdown_figures_from_a_tank_woken_at_80_ns(tmp_path):
-    time = np.arange(0, 300e-9, 5e-12)
+    time = np.arange(0, 340e-9, 5e-12)
     grow = np.where(time > 80e-9, 1 - np.exp(-(time - 80e-9) / 10e-9), 0.0)
     half = 0.3 * grow * np.sin(2 * np.pi * 2.3e9 * time)
     columns = {name: np.zeros_like(time) for name in amp.NAMES}
