@@ -249,8 +249,52 @@ prescaler as schematics with estimated wire loads.
        ``first_window_drift``, at most 2 MHz at tt and ss_cold. In the run of
        ``.ci/run`` at 633d833 it read 0.49 MHz at tt and 0.39 MHz at
        ss_cold.
+   * - MD1
+     - With EN low the prescaler's bias diode took vco_tail's mirror leakage,
+       so every CML tail still conducted, the converter's output node floated
+       at 0.92 V inside a conducting inverter, and the TSPC stages held D by
+       charge, leaving DIV at whatever level the last edge set. The block drew
+       0.72 uA at tt.
+     - moderate
+     - An NMOS clamps IBN to VSS while EN is low, and the least PMOS holds the
+       converter's output node and each TSPC stage's D node at VDD, so every
+       gate input sits at a rail and DIV is held low
+       (``doc/notes/presc-power-down.rst``).
+     - ``power_down_current`` at tt, printed at every corner by the pdown
+       bench, and the planted fault ``tests/faults/tail_header_left_on.patch``,
+       a bank supply header left on, which that row catches. In the run of
+       ``.ci/run`` at 710d0a0 the pdown bench read 0.034 uA at tt and
+       0.47 uA at ff_hot with EN low.
+   * - MD2
+     - With the tail's gate line parked at VDD, only the 50 uA of IREF brought
+       it down on wake-up, through the filter resistor, and the wake-up took
+       96 ns at ss_cold against the 100 ns row.
+     - moderate
+     - Half of the filter capacitor rests at VSS while off and is switched onto
+       the gate line by EN, which drops it most of a V_SG at once without
+       overshoot (``doc/notes/wake-gate-line-slew.rst``).
+     - ``wake_up`` at every corner and ``wake_up_iset0`` to ``wake_up_iset3``
+       at ss_hot with IREF 5% low. In the run of ``.ci/run`` at 710d0a0 the
+       wake-up read at most 63 ns (ss_hot) in the default setting and
+       66.7 ns with ISET 3.
+   * - MD3
+     - The pnoise estimate draws its 1/f line through 1 kHz, where the core
+       pairs' flicker leads, and so leaves out the PMOS gate-bias resistors'
+       white noise below the coupling corner, which gives 79% of the core's
+       noise at 1 MHz and is upconverted as flicker noise is. With the
+       measured noise at 1 MHz in place of the line, the estimate reads
+       -100.6 dBc/Hz rather than -107.5.
+     - serious
+     - Not fixed. The bench prints the resistors' share beside its figure,
+       and ``doc/notes/phase-noise-contributions.rst`` gives both figures and
+       a core with longer pairs and 10 kOhm resistors that reads -111.0 and
+       -104.8 dBc/Hz on the schematic. The stretch stays open in
+       signoff/pending.
+     - pnoise prints ``gate_bias_share_pct`` and ``gate_bias_to_white``.
+
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the
 first landing, and DR12 to DR17 from a review of the signed-off VCO, whose
 cases were checked against the files and, where a row says so, by a run of
-the landed benches with one change.
+the landed benches with one change. MD1 to MD3 were met while building the
+power-down and the tail setting.

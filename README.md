@@ -17,6 +17,10 @@ at the low one), and it must stay within 5% of that value. vco_tail mirrors
 it into rppd to set the varactors' bias, which is then a ratio of rppd
 resistors and holds over the corners.
 
+EN switches the VCO off between bursts, when it draws only leakage, and
+ISET[1:0] sets the core's tail current from a low-power value to one with
+more amplitude. The datasheet gives both modes.
+
 The circuits are hand-written SPICE on the kit's sg13_lv devices, rppd and
 rhigh resistors and cap_cmim capacitors. Device sizes come from gm/ID tables made by
 `tables/gmid.py` and delay tables made by `tables/delay.py`. The coil is a
@@ -29,7 +33,8 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
                 |
    IREF ---> [vco_tail] -- VS --> PMOS sources of vco_core
    (50 uA,      |  VBP, VBV (replica)       IBN (prescaler bias, 100 uA)
-   V_BG/rppd)
+   V_BG/rppd)   |  VDDT (bank supply)           |
+   EN --------->|  ISET1, ISET0 (tail setting)  |
                 |                              |
         +------------------ vco_tank ---------|----------+
         | [vco_core]  NMOS pair DC cross-coupled          |
@@ -41,17 +46,18 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
                               |    |
                             [coil] (model)
                               |    |
+   EN -> [vco_rest]: TP, TN to VSS while off
    TP, TN -> [presc]: MIM coupling -> CML /2 -> C2C -> TSPC /2 -> TSPC /2 -> DIV
-                                                                         |
+             (EN: bias clamped, DIV held low while off)                  |
    CLK40 -> [vco_cal] <--------------------------------------------------+
-              band[3:0] -> B0..B3 of vco_bank, done
+              band[3:0] -> B0..B3 of vco_bank, done, fault
 ```
 
 ## Results
 
 The figures below come from one `signoff run signoff/vco.toml` and one
 `signoff run signoff/vco_tank.toml`, made by `.ci/run` on a clean clone of
-commit 633d833, which ended `SIGNOFF PASS` for both. In every bench the tank
+commit 710d0a0, which ended `SIGNOFF PASS` for both. In every bench the tank
 (core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
 extracted by signoff, with the coil
 as its generated model. The tail mirror and the prescaler are schematics with
@@ -67,36 +73,38 @@ since ngspice has no periodic noise analysis, and its stretch goal is missed.
 
 | figure | limit | typical | worst (where) | tank | bench |
 |---|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.352 GHz | 2.366 GHz (ff_hot) | extracted | cal |
-| calibrated band, highest frequency | at least 2.48 GHz | 2.528 GHz | 2.520 GHz (ss_cold) | extracted | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 4.7 MHz | | extracted | cal |
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.350 GHz | 2.366 GHz (ff_hot) | extracted | cal |
+| calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.521 GHz (ss_cold) | extracted | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 21.6 MHz | | extracted | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted | cal |
-| count window against measured frequency | at most 1 count | 0.79 | 0.79 (tt) | extracted | cal |
-| tuning above f(0.6 V) | at least 60 MHz | 108 MHz | 100 MHz (ss_cold) | extracted | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 108 MHz | 94 MHz (ff_hot) | extracted | cal |
+| count window against measured frequency | at most 1 count | 0.83 | 0.83 (tt) | extracted | cal |
+| tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 101 MHz (ss_cold) | extracted | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 110 MHz | 94 MHz (ff_hot) | extracted | cal |
 | calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted | cal |
-| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.49 MHz | 0.49 MHz (tt; 0.39 MHz at ss_cold) | extracted | cal |
+| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.30 MHz | 0.31 MHz (ss_cold) | extracted | cal |
 | tank amplitude, peak differential | at least 0.4 V | 0.693 V | 0.509 V (ss_hot) | extracted | amp |
 | start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 9.7 ns (ss_hot) | extracted | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9984 (ss_cold, 2.5 GHz) | schematic | presc |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
 | core and prescaler supply current | at most 6 mA at tt | 2.48 mA | | extracted | supply |
-| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.22 V | 1.34 V (ff_cold) | extracted | amp |
+| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.34 V (ff_cold) | extracted | amp |
 | highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.514 GHz | extracted | cal |
 | tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 94 MHz | extracted | cal |
 | tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.482 V | extracted | amp |
 | lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.379 GHz | extracted | cal |
-| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.567 GHz | extracted | cal |
+| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.568 GHz | extracted | cal |
 | tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 81 MHz | extracted | cal |
-| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.644 V | extracted | amp |
+| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.642 V | extracted | amp |
 | start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.5 ns | extracted | startup |
 | prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
+| supply current with EN low | at most 1 uA at tt (own row) | 0.034 uA | 0.47 uA (ff_hot, printed) | extracted | pdown |
+| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 37 ns | 63 ns (ss_hot) | extracted | pdown |
 | calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 9 | extracted, model | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.405% (band 0) | | extracted, model | modelfit |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.408% (band 0) | | extracted, model | modelfit |
 | logic testbench, failed checks | 0 | 0 | | RTL | logic |
 | reset test, unknown outputs | 0 | 0 | | RTL | logic |
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
-| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.727 V | 0.546 V (ss_hot) | extracted | tank |
+| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.726 V | 0.546 V (ss_hot) | extracted | tank |
 | phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.5 dBc/Hz | | extracted | pnoise |
 
 The datasheet, `doc/datasheet.md`, adds the model's figures over mismatch
@@ -110,8 +118,11 @@ and its plots. The crossings of the specification's ranges are recorded in
 code and VCTRL, which rises with the square of the swing, a loss, and the
 core as a current i_limit tanh(gm v / i_limit). It uses ddt and smooth
 functions only. Its parameters are not stored anywhere: calmodel and modelfit
-derive them at their own corner and sample from the extracted vco_tank,
-biased from vco_tail and loaded by the prescaler, in three runs. An AC run
+derive them at their own corner, sample and tail setting from the extracted
+vco_tank, biased from vco_tail and loaded by the prescaler, in three runs.
+The tail setting reaches the model through its core parameters, which the
+runs take at the bench's `iset` (`--at iset=N`), and modelfit's row stays on
+the default setting. An AC run
 gives the capacitance and conductance of every code at the operating point,
 a short transient finds the tank's common mode under drive, and a transient
 driven at TP and TN by a sine at the oscillation amplitude gives the
@@ -164,7 +175,7 @@ edge.
 | VBV | left | varactor gate bias from the replica |
 | VCTRL | left | control voltage, varactor source, drain and well |
 | B0 to B3 | bottom | band code from the calibration logic |
-| VDD, VSS | bottom | supply and substrate |
+| VDD, VSS | bottom | bank drivers' supply (VDDT, switched off with EN by vco_tail) and substrate |
 
 `make layout` writes `build/gds/vco_tank.gds`, which is never committed.
 `signoff/vco_tank.toml` holds its DRC, LVS and a row on the tank alone, and

@@ -22,6 +22,8 @@ The analog top level is the subcircuit `vco` in `spice/vco.spice`.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V, substrate at VSS |
+| EN | in | enable, active high, a logic level on VDD. Low turns the VCO off |
+| ISET1, ISET0 | in | tail current setting, static while EN is high, logic levels on VDD. Code 2 (ISET1 high) is the default |
 | IREF | in | reference current into the IP, 50 uA at tt within 5%, made as a bandgap voltage across rppd so that it follows the rppd corner (about 45 uA at the high-resistance corner, 56 uA at the low one) |
 | VCTRL | in | control voltage, 0.2 to 1.0 V, higher is lower frequency |
 | B0 to B3 | in | band code from `band[3:0]`, higher is lower frequency |
@@ -44,6 +46,23 @@ The calibration logic is `vco_cal` in `rtl/vco_cal.sv`.
 
 ## Operation
 
+The VCO runs while EN is high. With EN low the tail mirror, every bias
+branch, the prescaler and the bank's supply are off, TP, TN and the core's
+source node rest at VSS through switches, and DIV is held low. IREF is then
+parked at VSS by an NMOS switch and cut from the reference diode, so a sink
+made as a bandgap voltage across rppd carries no current into the IP while it
+is off, and the SoC may leave its reference on. After EN rises the tank
+reaches 90% of its amplitude within the wake-up time in the table below. A
+calibration must start after that, so `cal_en` should rise at least 100 ns
+after EN. The logic then waits 8 reference cycles (200 ns) before its first
+window, which is the same wait that the cal bench takes from power-up, where
+EN rises with the supply.
+
+ISET selects how much of the tail mirror drives the core. The lower codes
+trade amplitude for current, and code 3 gives the most amplitude. It should
+be changed only while EN is low or before a calibration, since the band
+chosen at 0.6 V moves with the amplitude.
+
 After `cal_en` rises the logic waits 8 reference cycles for the tank to
 start, then tries the bank bits from the MSB. Each trial settles for one
 cycle, counts DIV over a 16-cycle (400 ns) window and takes 2 cycles to bring
@@ -59,10 +78,43 @@ the calibrated f(0.6 V) lands anywhere from about 2.42 GHz to 2.46 GHz plus
 one band step (25 to 33 MHz). The band-edge figures below are taken at the
 worse of these landings.
 
+## Modes
+
+The figures below come from the run of `.ci/run` on a clean clone of commit
+710d0a0 (extracted tank), except the last column, which comes from one cal
+run at tt for each setting (`signoff sim signoff/vco.toml cal --corner tt
+--samples 0 --at vdd=1.2 --at iref_tol=1 --at iset=N` at 6d86192, whose
+circuits are those of 710d0a0; code 2 is the cal row's own tt run). The
+amplitude and wake-up of codes 0, 1 and 3 are from the pdown bench, in band
+15 at 1.0 V, the case of least amplitude in the amp bench at every corner.
+The phase noise is the Leeson estimate of the pnoise bench, and the figure of
+merit takes the core's power as the supply times the tail's nominal current.
+
+| ISET | tail | supply current at tt | amplitude, ss_hot, IREF 5% low | wake-up, ss_hot | largest device voltage, ff_cold | tail headroom, ss_cold | phase noise at 1 MHz, tt (estimate) | figure of merit | calibrated band and f(0.6 V), tt |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 22 units, 1.10 mA | 2.32 mA | 0.416 V | 61.2 ns | 1.332 V | 0.261 V (band 15) | -107.4 dBc/Hz | 173.9 dB | 8, 2.4430 GHz |
+| 1 | 24 units, 1.20 mA | 2.43 mA | 0.461 V | 63.1 ns | 1.333 V | 0.254 V (band 15) | -107.4 dBc/Hz | 173.6 dB | 8, 2.4376 GHz |
+| 2 (default) | 25 units, 1.25 mA | 2.48 mA | 0.482 V (amp, bands 0 and 15) | 63.1 ns (IREF nominal) | 1.336 V (amp) | 0.214 V (amp, band 0) | -107.5 dBc/Hz | 173.4 dB | 7, 2.4616 GHz |
+| 3 | 29 units, 1.45 mA | 2.68 mA | 0.559 V | 66.7 ns | 1.338 V | 0.185 V (amp, band 0) | -107.5 dBc/Hz | 172.7 dB | 7, 2.4497 GHz |
+
+Code 0 is the least tail that keeps 0.4 V at ss_hot with IREF 5% low (21
+units read 0.393 V). Code 3 stops where the tail keeps some 0.19 V at
+ss_cold, about the knee of its output conductance. The estimate barely moves
+with the setting, because in it the core's noise factor and 1/f corner grow
+with its current about as fast as the carrier's power does. So code 3 buys
+amplitude margin rather than estimated phase noise, and the low-power code 0
+has the best figure of merit. The stretch goal of -110 dBc/Hz is missed in
+every setting (see Notes).
+
+With EN low the supply current reads 0.034 uA at tt and 0.47 uA at ff_hot,
+where leakage peaks (pdown bench). From EN rising to 90% of the final
+amplitude in band 15 at 1.0 V takes 37 ns at tt and at most 63 ns over the
+corners (ss_hot).
+
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 633d833, whose `signoff run signoff/vco.toml` and
+commit 710d0a0, whose `signoff run signoff/vco.toml` and
 `signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`. "Extracted
 layout" means the drawn vco_tank extracted, with the coil model, and the tail
 and prescaler as schematics with estimated wire loads. "Schematic" means
@@ -72,36 +124,38 @@ where the row has them.
 
 | figure | limit | typical | worst (where) | origin | bench |
 |---|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.352 GHz | 2.366 GHz (ff_hot) | extracted layout | cal |
-| calibrated band, highest frequency | at least 2.48 GHz | 2.528 GHz | 2.520 GHz (ss_cold) | extracted layout | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 4.7 MHz | | extracted layout | cal |
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.350 GHz | 2.366 GHz (ff_hot) | extracted layout | cal |
+| calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.521 GHz (ss_cold) | extracted layout | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 21.6 MHz | | extracted layout | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted layout | cal |
-| count window against measured frequency | at most 1 count | 0.79 | 0.79 (tt) | extracted layout | cal |
-| tuning above f(0.6 V) | at least 60 MHz | 108 MHz | 100 MHz (ss_cold) | extracted layout | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 108 MHz | 94 MHz (ff_hot) | extracted layout | cal |
+| count window against measured frequency | at most 1 count | 0.83 | 0.83 (tt) | extracted layout | cal |
+| tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 101 MHz (ss_cold) | extracted layout | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 110 MHz | 94 MHz (ff_hot) | extracted layout | cal |
 | calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted layout | cal |
-| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.49 MHz | 0.49 MHz (tt; 0.39 MHz at ss_cold) | extracted layout | cal |
+| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.30 MHz | 0.31 MHz (ss_cold) | extracted layout | cal |
 | tank amplitude, peak differential | at least 0.4 V | 0.693 V | 0.509 V (ss_hot) | extracted layout | amp |
 | start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 9.7 ns (ss_hot) | extracted layout | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9984 (ss_cold, 2.5 GHz) | schematic | presc |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
 | core and prescaler supply current | at most 6 mA at tt | 2.48 mA | | extracted layout | supply |
-| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.22 V | 1.34 V (ff_cold) | extracted layout | amp |
+| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.34 V (ff_cold) | extracted layout | amp |
 | highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.514 GHz | extracted layout | cal |
 | tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 94 MHz | extracted layout | cal |
 | tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.482 V | extracted layout | amp |
 | lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.379 GHz | extracted layout | cal |
-| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.567 GHz | extracted layout | cal |
+| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.568 GHz | extracted layout | cal |
 | tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 81 MHz | extracted layout | cal |
-| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.644 V | extracted layout | amp |
+| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.642 V | extracted layout | amp |
 | start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.5 ns | extracted layout | startup |
 | prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
+| supply current with EN low | at most 1 uA at tt (own row) | 0.034 uA | 0.47 uA (ff_hot, printed) | extracted layout | pdown |
+| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 37 ns | 63 ns (ss_hot) | extracted layout | pdown |
 | calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 9 | model, from the extracted tank | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.405% (band 0) | | model, from the extracted tank | modelfit |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.408% (band 0) | | model, from the extracted tank | modelfit |
 | logic testbench, failed checks | 0 | 0 | | RTL | logic |
 | reset test, unknown outputs | 0 | 0 | | RTL | logic |
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
-| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.727 V | 0.546 V (ss_hot) | extracted layout | tank |
+| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.726 V | 0.546 V (ss_hot) | extracted layout | tank |
 | phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.5 dBc/Hz | | extracted layout | pnoise |
 
 ## From the model
@@ -112,7 +166,7 @@ extracted vco_tank at the same corner and sample: capacitance per bit and the
 varactor's large-signal curve from a sine drive at the oscillation amplitude,
 a swing term from two drive amplitudes, and the core's gm, current limit and
 loss from the operating point and both amplitudes. In all 16 bands at 0.6 V
-the model agrees with the extracted transistors within 0.405% at tt (worst in band 0, the modelfit run of `.ci/run` at 633d833).
+the model agrees with the extracted transistors within 0.408% at tt (worst in band 0, the modelfit run of `.ci/run` at 710d0a0).
 
 The figures below are from `make mismatch` (calmodel at tt, nominal and 20
 fixed-seed mismatch samples), recorded in `doc/data/mismatch.csv` from a run
@@ -171,6 +225,11 @@ signoff/vco_tank.toml vco_tank` at commit c160d21).
   flicker corner of 10.4 MHz. Under the 1/f line sits white noise of the
   PMOS gate-bias resistors, which reaches the tank through the PMOS gm below
   the coupling capacitors' corner: at 1 MHz they give 79% of the core's
-  noise power.
+  noise power. The stretch goal of -110 dBc/Hz is not met.
+  `doc/notes/phase-noise-contributions.rst` gives the devices that set the
+  estimate and a core with longer pairs that reads -111.0 dBc/Hz on the
+  schematic, which is not yet drawn. It also gives a second figure that takes
+  the measured noise at 1 MHz in place of the 1/f line, -100.6 dBc/Hz today,
+  because the bias resistors' noise is left out of the estimate.
 - The coil is a lumped model, not drawn. Its inductance and loss come from
   the spiral's geometry in `coil/coil.py`.
