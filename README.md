@@ -60,12 +60,12 @@ The figures below come from one `signoff run signoff/vco.toml` and one
 commit 710d0a0, which ended `SIGNOFF PASS` for both. In every bench the tank
 (core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
 extracted by signoff, with the coil
-as its generated model. The tail mirror and the prescaler are schematics with
-junction areas and estimated wire loads, and the logic runs in d_cosim. The
+as its generated model. The tail mirror, the rest switches (vco_rest) and the
+prescaler are schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The
 typical column is the tt corner, and the worst column is the worst of the
 five corners, or of the mismatch samples where the row has them. signoff
-labels the figures of `signoff/vco.toml` "schematic" because the tail and
-prescaler are not drawn. The model rows come from the Verilog-A model, whose
+labels the figures of `signoff/vco.toml` "schematic" because the tail, the
+rest switches and the prescaler are not drawn. The model rows come from the Verilog-A model, whose
 parameters each run derives from the extracted tank at its own corner. The
 logic rows come from Icarus and the flow rows from the routed logic. The
 phase noise is an estimate from .noise and the coil's Q in Leeson's formula,

@@ -116,8 +116,8 @@ corners (ss_hot).
 Every figure below comes from the run of `.ci/run` on a clean clone of
 commit 710d0a0, whose `signoff run signoff/vco.toml` and
 `signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`. "Extracted
-layout" means the drawn vco_tank extracted, with the coil model, and the tail
-and prescaler as schematics with estimated wire loads. "Schematic" means
+layout" means the drawn vco_tank extracted, with the coil model, and the tail,
+the rest switches and the prescaler as schematics with estimated wire loads. "Schematic" means
 the prescaler bench, which has no tank. The typical column is tt, and the
 worst column is the worst of the five corners, or of the mismatch samples
 where the row has them.
