@@ -12,4 +12,10 @@ xpen ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * see the same load.
 xrp TP ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrn TN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire load, estimated until drawn
+* a 20 um Metal2 tap off each tank trunk, and the gate line
+xwtp TP VSS cparasitic c=2f
+xwtn TN VSS cparasitic c=2f
+xwg ENB VSS cparasitic c=1f
 .ends vco_rest
