@@ -95,12 +95,17 @@ rb1 BL1 B1 2k
 rb0 BL0 B0 2k
 
 .control
+* The XSPICE bridges and d_cosim make ngspice drop trtol to 1 for the whole
+* circuit, which rejects many points and doubles the Newton iterations.
+* xtrtol restores the default, which .option trtol can't do.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(fault)
 + v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran {step} {stop} {save}
 wrdata cal.txt v(tp) v(tn) v(bl3) v(bl2) v(bl1) v(bl0) v(done) v(busy) v(window) v(fault) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+rusage all
 .endc
 .end
 """
