@@ -76,22 +76,23 @@ check: deps all
 	signoff run signoff/vco.toml
 
 # the crossings of the specification's ranges, once, outside CI, each at its
-# own supply and the nominal reference
-CROSSINGS := ss_cold_bcs:1.08 ff_hot_low:1.08 ff_hot_wcs:1.32
+# own supply and the nominal reference. The tail setting is left free, so every
+# setting that a row names runs there too.
+CROSSINGS := ss_cold_bcs@1.08 ff_hot_low@1.08 ff_hot_wcs@1.32
 CROSSING_BENCHES := amp startup presc supply cal
 
-crossings: rtl models layout $(CROSSING_BENCHES:%=crossing-%)
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach pair,$(CROSSINGS),$(bench).$(pair)))
+
+crossings: rtl models layout $(CROSSING_RUNS:%=crossing-%)
 	grep -h "^row" $(BUILD)/crossings/*.log
 
-# each bench through the corners in turn, each run in a folder of its own
+# one run folder for each bench and corner, so that `make -j` runs them side by side
 crossing-%: rtl models layout
 	mkdir -p $(BUILD)/crossings
-	for pair in $(CROSSINGS); do \
-	  corner=$${pair%%:*}; vdd=$${pair##*:}; \
-	  signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 --at vdd=$$vdd --at iref_tol=1 \
-	    --out $(BUILD)/crossings/$*.$$corner > $(BUILD)/crossings/$*.$$corner.log 2>&1 \
-	    || echo "$* at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$*.$$corner.log"; \
-	done
+	run=$*; bench=$${run%%.*}; pair=$${run#*.}; corner=$${pair%%@*}; vdd=$${pair##*@}; \
+	signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 --at vdd=$$vdd --at iref_tol=1 \
+	  --out $(BUILD)/crossings/$$bench.$$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 \
+	  || echo "$$bench at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$$bench.$$corner.log"
 
 # datasheet data and plots, outside CI
 # The sweep runs calmodel at tt over the fixed-seed mismatch samples that
