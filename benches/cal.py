@@ -2,6 +2,7 @@
 """cal bench: calibrate the whole VCO on transistors, then tune the chosen band."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -18,12 +19,11 @@ TARGET_HZ = 2.44e9
 CAL_SAVE_S = 0.3e-6
 HOLD_S = 2.3e-6
 READ_S = 25e-9
-# The trapezoidal rule reads the tank some 0.2% slow at 10 ps, and every tank
+# The trapezoidal rule reads the tank some 0.8% slow at 20 ps, and every tank
 # reading is corrected for it at the run's own steps. The corrected band edges
-# agree with a run at 7.5 ps within 0.4 MHz at tt. The run costs nearly
-# the same at 7.5 or 15 ps (1946 and 1683 s at tt), because shorter steps take
-# fewer Newton iterations.
-STEP_PS = 10
+# and spans agree with a run at 10 ps within 0.25 MHz at tt, at 59% of its CPU
+# time (doc/notes/time-step-dispersion.rst).
+STEP_PS = 20
 
 # The first trial code is read again after done, in manual mode at 0.6 V, and
 # compared with the first count window, which runs soonest after power-up. The
@@ -114,7 +114,24 @@ CAL_NAMES = ["v(tp)", "v(tn)", "v(bl3)", "v(bl2)", "v(bl1)", "v(bl0)", "v(done)"
              "v(c7)", "v(c6)", "v(c5)", "v(c4)", "v(c3)", "v(c2)", "v(c1)", "v(c0)"]
 
 
-def run(folder, name, text):
+# d_cosim runs the logic over a step that ngspice has solved but not yet
+# accepted. When the step is then cut, the Icarus shim reports a time reversal
+# and holds the logic where it was until ngspice catches up, so the logic's
+# events move by less than one step. We allow that and fail on anything longer.
+REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI!")
+
+
+def reversals(output, step_s):
+    """Largest time reversal of the logic in a run's output, after taking those lines out."""
+    largest = 0.0
+    for ahead, target in REVERSAL.findall(output):
+        largest = max(largest, float(ahead) - float(target))
+    if largest >= step_s:
+        raise RuntimeError(f"the logic ran {largest * 1e12:.1f} ps ahead of ngspice, a step is {step_s * 1e12:g} ps")
+    return REVERSAL.sub("", output), largest
+
+
+def run(folder, name, text, step_s):
     """One ngspice run in the bench's folder. Any error fails the bench.
 
     ngspice's notes go to stderr, unbuffered, and would otherwise land in the
@@ -124,9 +141,11 @@ def run(folder, name, text):
     with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as notes:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=notes)
     output = (folder / f"{name}.log").read_text() + (folder / f"{name}.err").read_text()
+    output, reversal = reversals(output, step_s)
     if done.returncode != 0 or "Error" in output or "Timestep too small" in output:
         lines = [line for line in output.splitlines() if "rror" in line or "too small" in line]
         raise RuntimeError(f"ngspice run {name} failed (exit {done.returncode}): {'; '.join(lines[:3])}")
+    return reversal
 
 
 def word(columns, names, index, vdd):
@@ -281,9 +300,9 @@ def main():
     step_ps = float(os.environ.get("SIGNOFF_STEP_PS", STEP_PS))
 
     # power-up with cal_en raised, then the first code and the chosen band across the control range
-    run(folder, "cal", CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n",
-                                       step=f"{step_ps:g}p", control=control_wave(), manual=manual_wave(vdd),
-                                       **settings))
+    deck = CAL_DECK.format(stop=f"{CAL_STOP_S * 1e9:g}n", save=f"{CAL_SAVE_S * 1e9:g}n", step=f"{step_ps:g}p",
+                           control=control_wave(), manual=manual_wave(vdd), **settings)
+    reversal = run(folder, "cal", deck, step_ps * 1e-12)
     columns = measure.read_wrdata(folder / "cal.txt", CAL_NAMES)
     result = calibration(columns, vdd)
     print(f"done = {result['done']}")
@@ -318,6 +337,7 @@ def main():
         "monotonic": edges["monotonic"],
         "kvco_max_mhz_v": kvco[0] / 1e6,
         "kvco_min_mhz_v": kvco[1] / 1e6,
+        "logic_ahead_ps": reversal * 1e12,
     }
     for control in sorted(tuning):
         figures[f"f_{int(round(control * 10)):02d}_ghz"] = tuning[control] / 1e9

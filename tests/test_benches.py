@@ -271,3 +271,21 @@ def test_pdown_figures_from_a_tank_woken_at_80_ns(tmp_path):
     assert figures["vsd_tail_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["vsd_pmos_v"] == pytest.approx(0.4, abs=1e-3)
     assert figures["stress_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_reversals_within_one_step_are_taken_out():
+    output = ("Error: time reversal (3.2512e-07->3.251142535e-07) in Icarus Shim VPI!\n"
+              "Note: Simulation executed from .control section\n")
+    left, largest = cal.reversals(output, 20e-12)
+    assert "Error" not in left
+    assert largest == pytest.approx(5.7465e-12, rel=1e-3)
+
+
+def test_a_reversal_of_a_whole_step_fails():
+    with pytest.raises(RuntimeError):
+        cal.reversals("Error: time reversal (3.2512e-07->3.2508e-07) in Icarus Shim VPI!\n", 20e-12)
+
+
+def test_other_errors_stay_in_the_output():
+    left, largest = cal.reversals("Error: time reversal in a garbled line\n", 20e-12)
+    assert "Error" in left and largest == 0
