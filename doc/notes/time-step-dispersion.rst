@@ -57,3 +57,47 @@ code 8 at 0.6 V, corrected     2.43519 GHz  2.43496 GHz
 
 The corrected readings agree within 0.23 MHz, so the error left at 10 ps is
 about 0.3 MHz, well inside the 1 MHz that the band edges and spans may carry.
+
+Twenty picosecond steps
+-----------------------
+
+The XSPICE bridges and d_cosim make ngspice lower trtol from 7 to 1 for the
+whole circuit, so the runs above rejected many points and took some four
+Newton iterations a point. ``set xtrtol=7`` in the deck restores the default.
+At 10 ps that alone saved little (941 s of CPU at tt against 961 s for the
+landed bench at commit 8158ffa on the same machine), because every point
+already sat at the maximum step. It does let the step grow: at 20 ps the run
+took 551 s and rejected 17 points in 141,782.
+
+The runs below are ``signoff sim signoff/vco.toml cal --corner tt --samples 0
+--at vdd=1.2 --at iref_tol=1 --at iset=2 --at step_ps=N`` with the deck of
+commit 7e67aab (xtrtol 7 at every step), on the extracted tank. All three
+landed band 7.
+
+=================  ===========  ===========  ===========  ==================
+figure             20 ps        15 ps        10 ps        20 against 10 ps
+=================  ===========  ===========  ===========  ==================
+f(0.6 V)           2.46081 GHz  2.46074 GHz  2.46056 GHz  0.25 MHz
+lowest frequency   2.35019 GHz  2.35029 GHz  2.35041 GHz  0.22 MHz
+highest frequency  2.53054 GHz  2.53057 GHz  2.53072 GHz  0.18 MHz
+tuning above       110.54 MHz   110.57 MHz   110.72 MHz   0.18 MHz
+tuning below, net  109.81 MHz   109.71 MHz   109.59 MHz   0.22 MHz
+band step          26.73 MHz    26.73 MHz    26.67 MHz    0.06 MHz
+count              122          123          123          1
+count error        0.08         0.51         0.22
+correction         19.26 MHz    10.91 MHz    4.87 MHz
+CPU time           551 s        697 s        941 s
+=================  ===========  ===========  ===========  ==================
+
+The 20 ps run lies within 0.25 MHz of the run at half its step, so its error
+left is about a third of a MHz, and the bench now takes 20 ps. The count moves
+by one between the runs, because the logic counts the simulated DIV, which
+runs 19 MHz slow at 20 ps against 5 MHz at 10 ps. Each count still matches the
+frequency over its own window within one count. That bias can move the landing
+by one band from where the circuit itself would land (both runs here chose
+band 7), and the rows then judge that band's spans, which differ from its
+neighbours' by a few tenths of a MHz.
+
+At 20 ps the Icarus shim reports a few time reversals of the logic, each under
+one step (see ``cosim-time-reversal.rst``). A run at 20 ps with xtrtol 3 cost
+618 s and had 13 of them, so it was not taken.
