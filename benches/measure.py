@@ -141,21 +141,51 @@ def trapezoid_frequency(time, start, stop, measured_hz):
     return (low + high) / (4 * math.pi)
 
 
+def vertex(times, values):
+    """Top of the parabola through three samples, which may be unevenly spaced.
+
+    Returns (time, value) of the vertex, or the middle sample where it is not
+    a strict local maximum of a downward parabola.
+    """
+    before, middle, after = times[0] - times[1], 0.0, times[2] - times[1]
+    rise, fall = values[0] - values[1], values[2] - values[1]
+    if not before < middle < after or rise > 0 or fall > 0:
+        return times[1], values[1]
+    curve = (rise * after - fall * before) / (before * after * (before - after))
+    slope = (fall * before**2 - rise * after**2) / (before * after * (before - after))
+    if curve >= 0:
+        return times[1], values[1]
+    offset = -slope / (2 * curve)
+    return times[1] + offset, values[1] - slope**2 / (4 * curve)
+
+
 def envelope(time, value):
     """Peak of |value| in each whole half period, at the time of that peak.
 
-    The pieces before the first and after the last zero crossing are cut off by
-    the run and left out.
+    The largest sample of a half period lies up to half a step off the peak,
+    which reads a sine low by (pi f h)^2 / 6 on average (0.4% at 2.44 GHz and
+    20 ps), so the peak is taken from a parabola through that sample and its
+    two neighbours. The pieces before the first and after the last zero
+    crossing are cut off by the run and left out.
     """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError(f"time {time.shape} and value {value.shape} are not one trace")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("trace holds a value that is not finite, or time that does not rise")
+    magnitude = np.abs(value)
     signs = np.sign(value)
     bounds = np.nonzero(np.diff(signs) != 0)[0] + 1
     times, peaks = [], []
     for first, last in zip(bounds[:-1], bounds[1:]):
         if last - first < 2:
             continue
-        index = first + int(np.argmax(np.abs(value[first:last])))
-        times.append(time[index])
-        peaks.append(abs(value[index]))
+        index = first + int(np.argmax(magnitude[first:last]))
+        near = slice(index - 1, index + 2)
+        peak_time, peak = vertex(time[near], magnitude[near])
+        times.append(peak_time)
+        peaks.append(peak)
     return np.array(times), np.array(peaks)
 
 

@@ -32,6 +32,59 @@ def test_amplitude_is_peak_not_peak_to_peak():
     assert measure.amplitude(time, value, 2e-9, 20e-9) == pytest.approx(0.7, rel=2e-3)
 
 
+def uneven_sine(frequency_hz, amplitude_v, stop_s, shortest_s, longest_s, seed=7):
+    steps = np.random.default_rng(seed).uniform(shortest_s, longest_s, int(stop_s / shortest_s))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time < stop_s]
+    return time, amplitude_v * np.sin(2 * np.pi * frequency_hz * time + 0.3)
+
+
+def test_amplitude_holds_at_a_coarse_uneven_step():
+    time, value = uneven_sine(2.44e9, 0.7, 60e-9, 12e-12, 28e-12)
+    assert measure.amplitude(time, value, 10e-9, 60e-9) == pytest.approx(0.7, rel=5e-4)
+    # the largest sample near each crest reads the same sine 0.4% low
+    crests, _ = measure.envelope(time, value)
+    nearest = [np.max(np.abs(value[np.abs(time - crest) < 0.1e-9])) for crest in crests[2:-2]]
+    assert np.mean(nearest) < 0.7 * (1 - 2e-3)
+
+
+def test_envelope_peaks_sit_on_the_crests():
+    time, value = uneven_sine(1e9, 0.5, 20e-9, 20e-12, 45e-12)
+    times, peaks = measure.envelope(time, value)
+    crests = (np.arange(0.5, 40.5) / 2 - 0.3 / (2 * np.pi)) / 1e9
+    crests = crests[(crests > times[0] - 0.2e-9) & (crests < times[-1] + 0.2e-9)]
+    assert len(times) == len(crests)
+    assert np.max(np.abs(times - crests)) < 1e-12
+    assert np.all(peaks == pytest.approx(0.5, rel=2e-4))
+
+
+@pytest.mark.parametrize("top", [0.3e-9, 0.7e-9])
+def test_vertex_of_a_known_parabola_on_uneven_samples(top):
+    times = np.array([0.0, 0.4e-9, 1.1e-9])
+    values = 2.0 - 3e18 * (times - top) ** 2
+    when, peak = measure.vertex(times, values)
+    assert when == pytest.approx(top, rel=1e-9)
+    assert peak == pytest.approx(2.0, rel=1e-12)
+
+
+def test_vertex_keeps_a_sample_that_is_not_a_top():
+    times = np.array([0.0, 1.0, 2.0])
+    assert measure.vertex(times, np.array([1.0, 2.0, 3.0])) == (1.0, 2.0)
+    assert measure.vertex(times, np.array([1.0, 1.0, 1.0])) == (1.0, 1.0)
+
+
+def test_envelope_refuses_garbled_traces():
+    time, value = sine(2.44e9, 0.7, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time, value[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time, np.where(time > 5e-9, np.nan, value))
+    with pytest.raises(measure.MeasureError):
+        measure.envelope(time[::-1], value)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude(time, np.zeros_like(time), 0, 10e-9)
+
+
 def test_settle_time_of_growing_envelope():
     tau, kick = 5e-9, 10e-9
     time = np.arange(0, 200e-9, 2e-12)
