@@ -77,14 +77,23 @@ def figures(folder):
     }, worst_stress[1]
 
 
-def main():
+def run_folder(script):
+    """The run folder from the command line or SIGNOFF_DIR."""
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        sys.exit("amp.py: give the run folder, or set SIGNOFF_DIR")
-    values, device = figures(folder)
+        sys.exit(f"{script}: give the run folder, or set SIGNOFF_DIR")
+    return folder
+
+
+def report(values, device):
+    """Print each figure as signoff reads it, then the most stressed device."""
     for name, value in values.items():
         print(f"{name} = {value:.5g}")
     print(f"* largest stress on the {device}")
+
+
+def main():
+    report(*figures(run_folder("amp.py")))
     return 0
 
 

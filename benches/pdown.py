@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Figures of the pdown bench from the waveforms that benches/pdown.sp writes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -36,13 +35,7 @@ def figures(folder):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("pdown.py: give the run folder, or set SIGNOFF_DIR")
-    values, device = figures(folder)
-    for name, value in values.items():
-        print(f"{name} = {value:.5g}")
-    print(f"* largest stress on the {device}")
+    amp.report(*figures(amp.run_folder("pdown.py")))
     return 0
 
 

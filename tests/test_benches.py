@@ -271,3 +271,17 @@ def test_pdown_figures_from_a_tank_woken_at_80_ns(tmp_path):
     assert figures["vsd_tail_v"] == pytest.approx(0.3, abs=1e-6)
     assert figures["vsd_pmos_v"] == pytest.approx(0.4, abs=1e-3)
     assert figures["stress_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_report_prints_each_figure_then_the_device(capsys):
+    amp.report({"vpk_steady": 0.612345678, "stress_v": 1.2}, "tail")
+    assert capsys.readouterr().out.splitlines() == ["vpk_steady = 0.61235", "stress_v = 1.2", "* largest stress on the tail"]
+
+
+def test_run_folder_needs_a_folder(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["pdown.py"])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        amp.run_folder("pdown.py")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    assert amp.run_folder("pdown.py") == "/tmp/run"
