@@ -11,10 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 BANDS = (0, 15)
-CONTROLS = ("0.2", "0.6", "1.0")
-# The varactor gates recover from the tank's common-mode step at start-up over
-# some 100 ns, so the amplitude is read after that, over two halves that must agree.
-WINDOW_S = (100e-9, 130e-9)
+# One run a band steps the control through its levels. The varactor gates
+# recover from the tank's common-mode step at start-up over some 100 ns, and
+# follow a control step within some 10 ns, so each level is read over its last
+# 30 ns, in two halves that must agree.
+WINDOWS_S = {"0.2": (100e-9, 130e-9), "0.6": (150e-9, 180e-9), "1.0": (200e-9, 230e-9)}
 STEADY = 2e-3
 
 # gate, drain, source of each tank device; one unit stands for every unit of its bit
@@ -57,16 +58,19 @@ def steady_amplitude(time, difference, start, stop, tolerance=STEADY):
 def figures(folder):
     amplitudes, tail_sd, pmos_sd, stresses = [], [], [], []
     for band in BANDS:
-        for control in CONTROLS:
-            columns = measure.read_wrdata(Path(folder) / f"amp_{band}_{control}.txt", NAMES)
-            time = columns["time"]
-            inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
-            difference = columns["v(tp)"] - columns["v(tn)"]
-            amplitudes.append(steady_amplitude(time, difference, *WINDOW_S))
-            common = (columns["v(tp)"] + columns["v(tn)"]) / 2
+        columns = measure.read_wrdata(Path(folder) / f"amp_{band}.txt", NAMES)
+        time = columns["time"]
+        if time[-1] < max(stop for _, stop in WINDOWS_S.values()) - 1e-12:
+            raise measure.MeasureError(f"band {band} run ends at {time[-1] * 1e9:g} ns, before its last window")
+        difference = columns["v(tp)"] - columns["v(tn)"]
+        common = (columns["v(tp)"] + columns["v(tn)"]) / 2
+        for start, stop in WINDOWS_S.values():
+            inside = (time >= start) & (time <= stop)
+            amplitudes.append(steady_amplitude(time, difference, start, stop))
             tail_sd.append(float(np.mean(columns["v(vdd)"][inside] - columns["v(xvco.vs)"][inside])))
             pmos_sd.append(float(np.mean(columns["v(xvco.vs)"][inside] - common[inside])))
-            stresses.append(stress(columns))
+            # stress where the level is steady, since the bench's control steps are sharper than any loop filter's
+            stresses.append(stress({name: values[inside] for name, values in columns.items()}))
     worst_stress = max(stresses)
     return {
         "vpk_min": measure.worst(amplitudes, min),

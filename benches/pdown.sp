@@ -49,7 +49,7 @@ set wr_vecnames
 save i(vsup) v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2)
 + v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3)
 + v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
-tran 10p 340n
+tran 25p 340n
 wrdata pdown.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2) v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3) v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
 
 * off current, after the nodes have settled

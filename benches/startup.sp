@@ -40,6 +40,8 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 10p 200n
+* The run outlasts the 100 ns limit, so a tank that never settles reads the
+* whole run and fails.
+tran 25p 120n
 wrdata startup.txt v(tp) v(tn)
 .endc

@@ -38,7 +38,7 @@ ikick TP TN pulse(0 20u 25n 20p 20p 60p 1)
 
 .control
 save i(vsup) v(div)
-tran 10p 300n
+tran 30p 265n
 meas tran t_first when v(div)=0.6 rise=1 td=150n
 meas tran t_last when v(div)=0.6 rise=31 td=150n
 meas tran i_mean avg i(vsup) from=$&t_first to=$&t_last

@@ -44,6 +44,37 @@ def test_amp_figures_fail_without_their_files(tmp_path):
         amp.figures(tmp_path)
 
 
+def amp_run(path, band, levels, stop=230e-9):
+    """An amp run of one band: the tank swings at each level from 95 ns, as the control steps."""
+    time = np.arange(95e-9, stop + 1e-12, 5e-12)
+    peak = np.select([time < 140e-9, time < 190e-9], levels[:2], levels[2])
+    half = peak / 2 * np.sin(2 * np.pi * 2.4e9 * time)
+    columns = flat_columns(amp.NAMES, time, **{"v(vdd)": VDD, "v(xvco.vs)": 0.8})
+    columns.update({"v(tp)": 0.5 + half, "v(tn)": 0.5 - half})
+    # a spike while the control steps, outside every read window
+    columns["v(xvco.xtail.gt)"] = np.where(np.abs(time - 135e-9) < 0.1e-9, -0.5, 0.3)
+    write(path / f"amp_{band}.txt", columns)
+
+
+def test_amp_figures_over_each_level_of_both_bands(tmp_path):
+    amp_run(tmp_path, 0, (0.8, 0.75, 0.7))
+    amp_run(tmp_path, 15, (0.7, 0.65, 0.6))
+    values, device = amp.figures(tmp_path)
+    assert values["vpk_min"] == pytest.approx(0.6, rel=1e-3)
+    assert values["vpk_max"] == pytest.approx(0.8, rel=1e-3)
+    assert values["vsd_tail_min"] == pytest.approx(0.4, abs=1e-6)
+    assert values["vsd_pmos_min"] == pytest.approx(0.3, abs=1e-6)
+    assert values["stress_v"] == pytest.approx(0.9, abs=1e-6)
+    assert device == "tail"
+
+
+def test_amp_figures_fail_on_a_run_cut_short(tmp_path):
+    amp_run(tmp_path, 0, (0.8, 0.75, 0.7))
+    amp_run(tmp_path, 15, (0.7, 0.65, 0.6), stop=200e-9)
+    with pytest.raises(measure.MeasureError):
+        amp.figures(tmp_path)
+
+
 def write(path, columns):
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
@@ -249,13 +280,13 @@ def test_search_step_refuses_a_tank_that_stops():
 def test_amplitude_is_read_only_where_steady():
     time = np.arange(0, 130e-9, 5e-12)
     steady = 0.6 * np.sin(2 * np.pi * 2.4e9 * time)
-    assert amp.steady_amplitude(time, steady, *amp.WINDOW_S) == pytest.approx(0.6, rel=1e-3)
+    assert amp.steady_amplitude(time, steady, *amp.WINDOWS_S["0.2"]) == pytest.approx(0.6, rel=1e-3)
     # 1% over the window: the varactor gates still recovering
     growing = steady * (1 + 0.01 * (time - 100e-9) / 30e-9)
     with pytest.raises(measure.MeasureError):
-        amp.steady_amplitude(time, growing, *amp.WINDOW_S)
+        amp.steady_amplitude(time, growing, *amp.WINDOWS_S["0.2"])
     with pytest.raises(measure.MeasureError):
-        amp.steady_amplitude(time, steady[::-1] * (1 - 0.01 * (time - 100e-9) / 30e-9), *amp.WINDOW_S)
+        amp.steady_amplitude(time, steady[::-1] * (1 - 0.01 * (time - 100e-9) / 30e-9), *amp.WINDOWS_S["0.2"])
 
 
 def test_pdown_figures_from_a_tank_woken_at_80_ns(tmp_path):
