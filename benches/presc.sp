@@ -45,7 +45,7 @@ rtn SN TN 270
 * The window opens at 120 ns, when IBN is within 5% of its final value at ss_cold.
 * vco_tail filters its mirror gate over some 25 ns and starts from an off mirror.
 * It holds 164 input cycles, so a divider that skips clocks still shows edges.
-.option method=gear reltol=1e-3
+.option method=gear
 .tran 20p {120n + 164/(fin_ghz*1g)}
 
 * figures from the waveforms, in benches/presc.py
