@@ -13,9 +13,9 @@ import measure  # noqa: E402
 BANDS = (0, 15)
 # One run a band steps the control through its levels. The varactor gates
 # recover from the tank's common-mode step at start-up over some 100 ns, and
-# follow a control step within some 10 ns, so each level is read over its last
+# follow a control step within some 30 ns, so each level is read over its last
 # 30 ns, in two halves that must agree.
-WINDOWS_S = {"0.2": (100e-9, 130e-9), "0.6": (150e-9, 180e-9), "1.0": (200e-9, 230e-9)}
+WINDOWS_S = {"0.2": (100e-9, 130e-9), "0.6": (160e-9, 190e-9), "1.0": (220e-9, 250e-9)}
 STEADY = 2e-3
 
 # gate, drain, source of each tank device; one unit stands for every unit of its bit

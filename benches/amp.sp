@@ -24,10 +24,10 @@ eiset0 ISET0 0 VDD 0 {iset-2*floor(iset/2)}
 eiset1 ISET1 0 VDD 0 {floor(iset/2)}
 
 * control and band code, through source and driver impedance
-* The control starts at 0.2 V and steps to 0.6 and 1.0 V, 50 ns a level. The
-* varactor gates follow a step within some 10 ns, so the last 30 ns of each level
+* The control starts at 0.2 V and steps to 0.6 and 1.0 V, 60 ns a level. The
+* varactor gates follow a step within some 30 ns, so the last 30 ns of each level
 * is steady.
-vctl CTL 0 pwl(0 0.2 130n 0.2 130.1n 0.6 180n 0.6 180.1n 1.0)
+vctl CTL 0 pwl(0 0.2 130n 0.2 130.1n 0.6 190n 0.6 190.1n 1.0)
 rctl CTL VCTRL 1k
 vb0 BD0 0 {vdd*(band-2*floor(band/2))}
 vb1 BD1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -55,7 +55,7 @@ save v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_
 foreach code 0 15
   alterparam band = $code
   reset
-  tran 25p 230n 95n
+  tran 25p 250n 95n
   wrdata amp_{$code}.txt v(tp) v(tn) v(vdd) v(vctrl) v(xvco.vs) v(xvco.xtail.gt) v(xvco.xtank.xcore_gp1) v(xvco.xtank.xcore_gp2) v(xvco.xtank.xvar_gv1) v(xvco.xtank.xvar_gv2) v(xvco.xtank.xbank_g0) v(xvco.xtank.xbank_g3) v(xvco.xtank.xbank_xu0_sa) v(xvco.xtank.xbank_xu0_sb) v(xvco.xtank.xbank_xu3a_sa) v(xvco.xtank.xbank_xu3a_sb)
 end
 .endc

@@ -44,10 +44,10 @@ def test_amp_figures_fail_without_their_files(tmp_path):
         amp.figures(tmp_path)
 
 
-def amp_run(path, band, levels, stop=230e-9):
+def amp_run(path, band, levels, stop=250e-9):
     """An amp run of one band: the tank swings at each level from 95 ns, as the control steps."""
     time = np.arange(95e-9, stop + 1e-12, 5e-12)
-    peak = np.select([time < 140e-9, time < 190e-9], levels[:2], levels[2])
+    peak = np.select([time < 145e-9, time < 205e-9], levels[:2], levels[2])
     half = peak / 2 * np.sin(2 * np.pi * 2.4e9 * time)
     columns = flat_columns(amp.NAMES, time, **{"v(vdd)": VDD, "v(xvco.vs)": 0.8})
     columns.update({"v(tp)": 0.5 + half, "v(tn)": 0.5 - half})
@@ -70,7 +70,7 @@ def test_amp_figures_over_each_level_of_both_bands(tmp_path):
 
 def test_amp_figures_fail_on_a_run_cut_short(tmp_path):
     amp_run(tmp_path, 0, (0.8, 0.75, 0.7))
-    amp_run(tmp_path, 15, (0.7, 0.65, 0.6), stop=200e-9)
+    amp_run(tmp_path, 15, (0.7, 0.65, 0.6), stop=230e-9)
     with pytest.raises(measure.MeasureError):
         amp.figures(tmp_path)
 
