@@ -122,6 +122,15 @@ presc      25.5 s       13.6 s
 
 The presc time is a third of the three frequencies' run.
 
+The saved time points confirm the maximum step. At tt the amp and pdown runs
+take 25 ps at nearly every point. At ff_cold the truncation error holds the
+amp run to some 18 ps, and one run there costs 149 s. The other corners cost
+close to tt (amp 79 to 103 s, pdown 42 to 60 s, presc 11 to 16 s, startup 21
+to 26 s).
+
+The planted power-down fault is still caught: with the tail header left on,
+pdown reads 14.94 uA off at tt against the 1 uA limit.
+
 Rows of the tail settings
 -------------------------
 
