@@ -86,11 +86,12 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach pair,$(CROSSINGS)
 crossings: rtl models layout $(CROSSING_RUNS:%=crossing-%)
 	grep -h "^row" $(BUILD)/crossings/*.log
 
-# one run folder for each bench and corner, so that `make -j` runs them side by side
+# One run folder for each bench and corner, so that `make -j N` runs them side
+# by side. Each takes its tail settings one at a time, so N sets the cores used.
 crossing-%: rtl models layout
 	mkdir -p $(BUILD)/crossings
 	run=$*; bench=$${run%%.*}; pair=$${run#*.}; corner=$${pair%%@*}; vdd=$${pair##*@}; \
-	signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 --at vdd=$$vdd --at iref_tol=1 \
+	signoff sim crossings/crossings.toml $$bench -j 1 --corner $$corner --samples 0 --at vdd=$$vdd --at iref_tol=1 \
 	  --out $(BUILD)/crossings/$$bench.$$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 \
 	  || echo "$$bench at $$corner: a row missed or a run failed, see $(BUILD)/crossings/$$bench.$$corner.log"
 
