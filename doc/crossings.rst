@@ -210,3 +210,81 @@ had the cooler coil and a fixed IREF. At ff_hot_low the rows that bind there
 ff_hot with 1.08 V and IREF 5% low, and the amplitude, start-up and prescaler
 at ff_hot with 1.08 V, so that crossing is signed off at the run of
 ``.ci/run`` itself.
+
+Rerun with the tail settings
+----------------------------
+
+After the tail settings and the power-down were built, and the benches'
+steps were lengthened, every crossing was run again for amp, startup, presc,
+supply and cal, with ``make -j 3 crossings`` at commit 73ce165 (56 CPU-min,
+21 minutes of wall). Each run takes its crossing's own supply and the nominal
+IREF, which follows rppd and so runs some 10% high with bcs resistors and 10%
+low with wcs. The tail setting is left free, so amp and supply ran every code
+that a row names. All runs finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (limit)
+     - ss_cold_bcs
+     - ff_hot_low
+     - ff_hot_wcs
+   * - amp: vpk_min, codes 0 / 1 / 2 / 3 (at least 0.4 V)
+     - 0.765 / 0.805 / 0.824 / 0.888 V
+     - 0.588 / 0.625 / 0.643 / 0.707 V
+     - 0.492 / 0.532 / 0.551 / 0.618 V
+   * - amp: stress_v, every code (at most 1.5 V)
+     - 1.181 V
+     - 1.093 V
+     - 1.333 V
+   * - amp: vsd_tail_min, codes 0 / 1 / 2 / 3 (at least 0.15 V)
+     - 0.197 / 0.181 / 0.174 / **0.148 V, missed**
+     - 0.348 / 0.329 / 0.319 / 0.285 V
+     - 0.614 / 0.594 / 0.584 / 0.547 V
+   * - startup: t90_ns (at most 100 ns)
+     - 5.0 ns
+     - 6.7 ns
+     - 8.7 ns
+   * - presc: div_ratio, 2.0 to 3.0 GHz (7.99 to 8.01)
+     - 7.9987 to 7.9992
+     - 7.9998
+     - 7.9992 to 7.9995
+   * - supply: i_ma, codes 0 / 1 / 2 / 3 (at most 6 mA)
+     - 2.29 / 2.38 / 2.42 / 2.57 mA
+     - 2.43 / 2.54 / 2.60 / 2.81 mA
+     - 2.24 / 2.35 / 2.41 / 2.62 mA
+   * - cal: band, f(0.6 V)
+     - 10, 2.4676 GHz
+     - 8, 2.4551 GHz
+     - 4, 2.4681 GHz
+   * - cal: f_lo_ghz (at most 2.40 GHz)
+     - 2.3439 GHz
+     - 2.3711 GHz
+     - 2.3564 GHz
+   * - cal: f_hi_ghz (at least 2.48 GHz)
+     - 2.5236 GHz
+     - 2.5579 GHz
+     - 2.5468 GHz
+   * - cal: span_up_mhz (at least 60 MHz)
+     - 103.6 MHz
+     - 137.9 MHz
+     - 126.8 MHz
+   * - cal: span_down_net_mhz (at least 60 MHz)
+     - 116.1 MHz
+     - 88.9 MHz
+     - 103.6 MHz
+   * - cal: count_error (at most 1 count)
+     - 0.26
+     - 0.59
+     - 0.08
+
+Every row is met at every crossing but one. The tail's headroom with ISET 3
+reads 0.148 V at ss_cold_bcs in band 0, against 0.15 V. The high IREF of the
+bcs resistors raises VBP and the core's current, so VS rises toward VDD. The
+note ``doc/notes/iset3-headroom-fast-passives.rst`` gives the cause and the
+figure with IREF 5% high, and the item stands open in ``signoff/pending``.
+
+Not rerun here: pdown (power-down current and wake-up), calmodel, modelfit,
+pnoise and span, and any run at the ends of IREF's tolerance, apart from the
+one headroom run in the note. ff_hot_wcs ran at its own 1.32 V only, so the
+fourth crossing of the first runs (ff_hot_wcs at 1.08 V) was not run again.
