@@ -291,10 +291,38 @@ prescaler as schematics with estimated wire loads.
        -104.8 dBc/Hz on the schematic. The stretch stays open in
        signoff/pending.
      - pnoise prints ``gate_bias_share_pct`` and ``gate_bias_to_white``.
+   * - DR20
+     - The tail settings were not judged where they bind. The headroom rows of
+       codes 0 and 1 read band 15, though the headroom binds in band 0, some
+       38 mV lower. Code 3's took IREF nominal, though VS rises with IREF. The
+       wake-up rows of codes 0, 1 and 3 ran at ss_hot alone, while the gate
+       line is slowest at ss_cold. The tuning spans were held for code 2
+       alone, though f(0.6 V) moves some 20 MHz between codes 0 and 3.
+     - moderate
+     - Every headroom row reads the amp bench (bands 0 and 15) at ss_cold,
+       code 3 with IREF 5% high. Wake-up rows at ss_cold for codes 0, 1
+       and 3, with IREF 5% high, which wakes slower there than 5% low
+       (51.6 against 49.7 ns for code 0). A short span bench forces the band
+       that calibration lands for each setting and corner and tunes it across
+       the control range (``doc/notes/span-bench.rst``).
+     - ``tail_headroom_iset0``, ``tail_headroom_iset1`` and
+       ``tail_headroom_iset3``, ``wake_up_iset0_cold`` to
+       ``wake_up_iset3_cold``, ``span_up_iset0`` and ``span_up_iset3`` at
+       ss_cold with IREF 5% high, and ``span_down_net_iset0`` and
+       ``span_down_net_iset3`` at ff_hot with 1.08 V and IREF 5% low. In
+       single runs of each bench (``signoff sim``, commits cd31d6a and
+       c9497b1) they read 0.240, 0.223 and 0.173 V of headroom, wake-up in
+       51.6, 52.6 and 55.9 ns, 92.0 and 96.3 MHz above and 79.6 and 80.8 MHz
+       below. The crossings rerun found code 3's headroom short at
+       ss_cold_bcs (``doc/notes/iset3-headroom-fast-passives.rst``), which
+       stands open in signoff/pending.
 
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the
 first landing, and DR12 to DR17 from a review of the signed-off VCO, whose
 cases were checked against the files and, where a row says so, by a run of
 the landed benches with one change. MD1 to MD3 were met while building the
-power-down and the tail setting.
+power-down and the tail setting. DR18 to DR21 came from a review of the
+landed modes. DR20 is covered above, and DR18, DR19 and DR21, which concern
+the phase noise from the bias and the band's movement after calibration,
+stand in signoff/pending until they are built.
