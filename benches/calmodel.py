@@ -23,9 +23,13 @@ STOP_S = HOLD_S + len(STEP_CONTROLS) * STEP_DWELL_S
 SETTLE_AFTER_DONE_S = 20e-9
 RESET_CODE_READ_S = (150e-9, 250e-9)
 
+# Every tank frequency is read less the trapezoidal rule's error at the run's
+# own steps. The logic still counts the simulated tank, which runs 0.8% slow
+# at 20 ps, so a count near a threshold can land the next band.
+STEP_PS = 20
+
 # The model's tank swings about its own common mode, so the bridge compares
-# TP alone with that level. A 5 ps step keeps the simulated frequency within
-# 0.05% of its limit, where 10 ps reads 0.2% low.
+# TP alone with that level.
 MODEL_DECK = """* calmodel: tank model with the logic, {corner}
 .include {header}
 {card}
@@ -59,10 +63,14 @@ abridge_out [b3_d b2_d b1_d b0_d done_d busy_d window_d fault_d] [B3 B2 B1 B0 DO
 .model level dac_bridge out_low=0 out_high={vdd} out_undef={half} input_load=1f t_rise=100p t_fall=100p
 
 .control
+* The XSPICE bridges and d_cosim make ngspice drop trtol to 1 for the whole
+* circuit, which rejects points and adds Newton iterations. xtrtol restores
+* the default, which .option trtol can't do.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn) v(b3) v(b2) v(b1) v(b0) v(done) v(en) v(window)
-tran 5p {stop}
+tran {step} {stop}
 wrdata model.txt v(tp) v(tn) v(b3) v(b2) v(b1) v(b0) v(done) v(en) v(window)
 .endc
 .end
@@ -111,7 +119,7 @@ def settle(columns, vdd):
     if len(codes) != 1:
         return result
     band = codes.pop()
-    calibrated = measure.frequency(time, difference, done + SETTLE_AFTER_DONE_S, HOLD_S)
+    calibrated = measure.tank_frequency(time, difference, done + SETTLE_AFTER_DONE_S, HOLD_S)
     result.update(done=1, band=band, f_cal_ghz=calibrated / 1e9, f_err_mhz=abs(calibrated - TARGET_HZ) / 1e6)
     if abs(calibrated - TARGET_HZ) <= TOLERANCE_HZ:
         result["settle_us"] = (done - enable) * 1e6
@@ -122,12 +130,12 @@ def before(columns, vdd):
     """Frequency at the reset code, while the search waits, and in the first window (code 8)."""
     time = columns["time"]
     difference = columns["v(tp)"] - columns["v(tn)"]
-    reset = measure.frequency(time, difference, *RESET_CODE_READ_S)
+    reset = measure.tank_frequency(time, difference, *RESET_CODE_READ_S)
     opens = measure.crossings(time, columns["v(window)"], vdd / 2, rising=True)
     closes = measure.crossings(time, columns["v(window)"], vdd / 2, rising=False)
     if len(opens) == 0 or len(closes) == 0 or closes[0] < opens[0]:
         raise measure.MeasureError("no whole first count window")
-    first = measure.frequency(time, difference, opens[0], closes[0])
+    first = measure.tank_frequency(time, difference, opens[0], closes[0])
     middle = int(np.searchsorted(time, (opens[0] + closes[0]) / 2))
     return {"f_reset_ghz": reset / 1e9, "reset_code": code_at(columns, int(np.searchsorted(time, RESET_CODE_READ_S[0])), vdd),
             "f_first_ghz": first / 1e9, "first_code": code_at(columns, middle, vdd)}
@@ -140,7 +148,7 @@ def tuning(columns):
     found = {}
     for index, control in enumerate(STEP_CONTROLS):
         end = HOLD_S + (index + 1) * STEP_DWELL_S
-        found[control] = measure.frequency(time, difference, end - STEP_DWELL_S / 2, end)
+        found[control] = measure.tank_frequency(time, difference, end - STEP_DWELL_S / 2, end)
     return found
 
 
@@ -157,12 +165,15 @@ def main():
                 "blocks": tankmodel.BLOCKS.format(root=tankmodel.ROOT, vdd=vdd, reference=measure.reference()),
                 "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd}
 
+    # a half-step run, for the record of the time-step error, sets SIGNOFF_STEP_PS
+    step = f"{float(os.environ.get('SIGNOFF_STEP_PS', STEP_PS)):g}p"
+
     values, report = tankmodel.characterise(folder, settings)
     (folder / "tankmodel.card").write_text(tankmodel.model_card(values) + "\n")
 
     tankmodel.run(folder, "model", MODEL_DECK.format(
         card=tankmodel.model_card(values), control=control_wave(), common=f"{values['v_cm']:.6g}",
-        enable=f"{ENABLE_S * 1e9:g}n", enable_end=f"{ENABLE_S * 1e9 + 0.2:g}n", stop=f"{STOP_S * 1e9:g}n",
+        enable=f"{ENABLE_S * 1e9:g}n", enable_end=f"{ENABLE_S * 1e9 + 0.2:g}n", step=step, stop=f"{STOP_S * 1e9:g}n",
         half=vdd / 2, **{key: settings[key] for key in ("header", "corner", "vdd")}))
     columns = measure.read_wrdata(folder / "model.txt", NAMES)
 

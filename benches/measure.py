@@ -141,6 +141,11 @@ def trapezoid_frequency(time, start, stop, measured_hz):
     return (low + high) / (4 * math.pi)
 
 
+def tank_frequency(time, value, start, stop):
+    """Frequency over a span, less the trapezoidal rule's error at the run's own steps."""
+    return trapezoid_frequency(time, start, stop, frequency(time, value, start, stop))
+
+
 def envelope(time, value):
     """Peak of |value| in each whole half period, at the time of that peak.
 

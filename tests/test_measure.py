@@ -206,6 +206,22 @@ def test_trapezoid_frequency_needs_steps_it_can_use():
         measure.trapezoid_frequency(np.arange(0, 10e-9, 50e-12), 0, 10e-9, 2.4e9)
 
 
+def test_tank_frequency_reads_a_run_at_20_ps():
+    # 2.44 GHz at 20 ps: pi f h = 0.153310, atan = 0.152125, so the run shows
+    # 2.42115 GHz
+    time = np.arange(0, 50e-9, 20e-12)
+    shown = np.arctan(np.pi * 2.44e9 * 20e-12) / (np.pi * 20e-12)
+    assert shown == pytest.approx(2.42115e9, rel=1e-5)
+    value = np.sin(2 * np.pi * shown * time + 0.3)
+    assert measure.tank_frequency(time, value, 10e-9, 40e-9) == pytest.approx(2.44e9, rel=1e-5)
+
+
+def test_tank_frequency_of_a_flat_line_fails():
+    time = np.arange(0, 50e-9, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.tank_frequency(time, np.zeros_like(time), 10e-9, 40e-9)
+
+
 # Reference current
 
 def test_reference_scales_with_its_tolerance():

@@ -144,10 +144,11 @@ def test_schedule_runs_each_control_then_the_smaller_amplitude_at_mid_range():
 
 # calmodel
 
-def model_run(done_at=2.2e-6, frequency_hz=2.445e9, band=8, band_after=None, stop=calmodel.STOP_S):
-    step = 5e-12
+def model_run(done_at=2.2e-6, frequency_hz=2.445e9, band=8, band_after=None, stop=calmodel.STOP_S, step=20e-12):
+    """A model run with the tank at frequency_hz, as the trapezoidal rule shows it at this step."""
     time = np.arange(0, stop, step)
-    half = 0.34 * np.sin(2 * np.pi * np.cumsum(np.full_like(time, frequency_hz)) * step)
+    shown = np.arctan(np.pi * frequency_hz * step) / (np.pi * step)
+    half = 0.34 * np.sin(2 * np.pi * shown * time)
     columns = {"time": time, "v(tp)": 0.37 + half, "v(tn)": 0.37 - half,
                "v(en)": np.where(time > calmodel.ENABLE_S, VDD, 0.0),
                "v(window)": np.where((time > 0.325e-6) & (time < 0.725e-6), VDD, 0.0)}
@@ -213,9 +214,9 @@ def test_stepped_bits_walk_every_code():
     assert [code for code, *_ in levels] == list(range(16))
     text = modelfit.stepped_bits(levels, VDD, "2k")
     lines = text.splitlines()
-    assert lines[0].startswith("vb0 BD0 0 pwl(0n 0 150n 0 150.1n 1.2 175n 1.2 175.1n 0")
+    assert lines[0].startswith("vb0 BD0 0 pwl(0n 0 150n 0 150.1n 1.2 168n 1.2 168.1n 0")
     assert lines[1] == "rb0 BD0 B0 2k"
     words = lines[6][lines[6].index("(") + 1:-1].split()
     points = [(float(time.rstrip("n")), float(level)) for time, level in zip(words[0::2], words[1::2])]
     rises = [time for (_, before), (time, after) in zip(points, points[1:]) if after > before]
-    assert rises == [pytest.approx(150 + 7 * 25 + 0.1)]
+    assert rises == [pytest.approx(150 + 7 * 18 + 0.1)]
