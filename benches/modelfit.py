@@ -12,16 +12,18 @@ import tankmodel  # noqa: E402
 CODES = range(16)
 # The tank starts from its operating point and its varactor gates take some
 # 100 ns to recover from the common-mode drop, so the first band is long.
-# A code step then settles within 0.03% in 12 ns.
+# A code step then settles within 0.01% in 12 ns.
 FIRST_S = 150e-9
-DWELL_S = 25e-9
-READ_S = 12.5e-9
+DWELL_S = 18e-9
+READ_S = 6e-9
 MODEL_FIRST_S = 30e-9
 MODEL_DWELL_S = 20e-9
 MODEL_READ_S = 10e-9
 
-# Both runs take 5 ps steps: at 10 ps the trapezoidal rule reads an LC
-# tank's frequency about 0.2% low.
+# Both runs read their frequencies less the trapezoidal rule's error at their
+# own steps, which is 0.8% at 20 ps.
+STEP_PS = 20
+
 TRANSISTOR_DECK = """* modelfit: the VCO on transistors, every band at 0.6 V, {corner}
 .include {header}
 .include {netlist}
@@ -42,7 +44,7 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 5p {stop}
+tran {step} {stop}
 wrdata transistors.txt v(tp) v(tn)
 .endc
 .end
@@ -61,7 +63,7 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 5p {stop}
+tran {step} {stop}
 wrdata model.txt v(tp) v(tn)
 .endc
 .end
@@ -98,7 +100,7 @@ def band_table(path, levels):
     """Frequency of each code over its reading window."""
     columns = measure.read_wrdata(path, ["v(tp)", "v(tn)"])
     difference = columns["v(tp)"] - columns["v(tn)"]
-    return {code: measure.frequency(columns["time"], difference, read_from, stop) for code, _, stop, read_from in levels}
+    return {code: measure.tank_frequency(columns["time"], difference, read_from, stop) for code, _, stop, read_from in levels}
 
 
 def worst_error(model, transistors):
@@ -119,19 +121,22 @@ def main():
                 "blocks": tankmodel.BLOCKS.format(root=tankmodel.ROOT, vdd=vdd, reference=measure.reference()),
                 "corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd, "reference": measure.reference()}
 
+    # a half-step run, for the record of the time-step error, sets SIGNOFF_STEP_PS
+    step = f"{float(os.environ.get('SIGNOFF_STEP_PS', STEP_PS)):g}p"
+
     values, _ = tankmodel.characterise(folder, settings)
     card = tankmodel.model_card(values)
     (folder / "tankmodel.card").write_text(card + "\n")
 
     levels = schedule(FIRST_S, DWELL_S, READ_S)
     tankmodel.run(folder, "transistors", TRANSISTOR_DECK.format(
-        root=tankmodel.ROOT, bits=stepped_bits(levels, vdd, "2k"), stop=f"{levels[-1][2] * 1e9:g}n",
+        root=tankmodel.ROOT, bits=stepped_bits(levels, vdd, "2k"), step=step, stop=f"{levels[-1][2] * 1e9:g}n",
         **{key: settings[key] for key in ("header", "netlist", "corner", "vdd", "reference")}))
     transistors = band_table(folder / "transistors.txt", levels)
 
     model_levels = schedule(MODEL_FIRST_S, MODEL_DWELL_S, MODEL_READ_S)
     tankmodel.run(folder, "model", MODEL_DECK.format(
-        card=card, bits=stepped_bits(model_levels, vdd, None), stop=f"{model_levels[-1][2] * 1e9:g}n",
+        card=card, bits=stepped_bits(model_levels, vdd, None), step=step, stop=f"{model_levels[-1][2] * 1e9:g}n",
         **{key: settings[key] for key in ("header", "corner")}))
     model = band_table(folder / "model.txt", model_levels)
 
