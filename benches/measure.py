@@ -250,6 +250,22 @@ def band_edges(tuning, step_hz):
     }
 
 
+def band_spans(tuning, neighbours_hz):
+    """Tuning of a band about its 0.6 V frequency, as band_edges takes it, and the step to its neighbours.
+
+    tuning maps control volts to frequency in the band and holds 0.6 V.
+    neighbours_hz holds the frequencies of the neighbouring bands at 0.6 V,
+    and the step is the larger distance to one of them. The tuning below
+    counts net of that step, since calibration can land one band off.
+    """
+    if not neighbours_hz or any(not math.isfinite(value) or value <= 0 for value in [*tuning.values(), *neighbours_hz]):
+        raise MeasureError(f"band spans need positive frequencies and a neighbour, got {tuning} and {neighbours_hz}")
+    step = max(abs(neighbour - tuning.get(0.6, math.nan)) for neighbour in neighbours_hz)
+    edges = band_edges(tuning, step)
+    return {"span_up": edges["upper_span"], "span_down": edges["lower_span"], "step": step,
+            "span_down_net": edges["lower_span"] - step, "monotonic": edges["monotonic"]}
+
+
 def kvco(tuning):
     """Largest and smallest tuning gain between neighbouring control points, in Hz/V.
 

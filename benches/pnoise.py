@@ -40,7 +40,8 @@ wrdata bias_noise.txt {bias_noise}
 
 # The tank's common mode drops about 0.1 V as it starts, and the varactor
 # gates take some 100 ns to recover from it, so the carrier is read only
-# after that.
+# after that. By 220 ns it lies within 0.3 MHz of its reading at 300 ns.
+# The reading is corrected for the trapezoidal rule, 1.8% at 30 ps.
 CARRIER_DECK = """* pnoise: band {band} at 0.6 V, {corner}
 .include {header}
 .include {netlist}
@@ -60,12 +61,13 @@ ikick TP TN pulse(0 20u 1n 20p 20p 60p 1)
 set wr_singlescale
 set wr_vecnames
 save v(tp) v(tn)
-tran 10p 300n 150n
+tran {step} {stop} {save}
 wrdata carrier.txt v(tp) v(tn)
 .endc
 .end
 """
-CARRIER_WINDOW_S = (260e-9, 300e-9)
+CARRIER_WINDOW_S = (220e-9, 250e-9)
+STEP_PS = 30
 
 COIL_DECK = """* pnoise: coil admittance at the carrier
 .include {header}
@@ -147,10 +149,14 @@ def main():
                 "levels": cal.UPPER_LEVELS.format(root=cal.ROOT), "corner": os.environ.get("SIGNOFF_CORNER", "?"),
                 "vdd": vdd, "solver": cal.SOLVER, "reference": measure.reference()}
 
-    cal.run(folder, "carrier", CARRIER_DECK.format(band=BAND, bits=bits(BAND, vdd), **settings))
+    # a half-step run, for the record of the time-step error, sets SIGNOFF_STEP_PS
+    step = float(os.environ.get("SIGNOFF_STEP_PS", STEP_PS))
+    cal.run(folder, "carrier", CARRIER_DECK.format(
+        band=BAND, bits=bits(BAND, vdd), step=f"{step:g}p", stop=f"{CARRIER_WINDOW_S[1] * 1e9:g}n",
+        save=f"{CARRIER_WINDOW_S[0] * 1e9 - 10:g}n", **settings))
     columns = measure.read_wrdata(folder / "carrier.txt", ["v(tp)", "v(tn)"])
     time, difference = columns["time"], columns["v(tp)"] - columns["v(tn)"]
-    carrier = measure.frequency(time, difference, *CARRIER_WINDOW_S)
+    carrier = measure.tank_frequency(time, difference, *CARRIER_WINDOW_S)
     amplitude = measure.amplitude(time, difference, *CARRIER_WINDOW_S)
 
     cal.run(folder, "coil", COIL_DECK.format(frequency=carrier, **settings))

@@ -252,3 +252,24 @@ def test_setting_defaults_to_code_2_and_rides_with_the_reference():
 def test_setting_refuses_a_code_out_of_range(value):
     with pytest.raises(measure.MeasureError):
         measure.setting(environment={"SIGNOFF_ISET": value})
+
+
+# Spans of a forced band
+
+def test_band_spans_of_a_falling_band():
+    tuning = {0.2: 2.5480e9, 0.6: 2.4400e9, 1.0: 2.3300e9}
+    spans = measure.band_spans(tuning, [2.4690e9, 2.4135e9])
+    assert spans["span_up"] == pytest.approx(108e6)
+    assert spans["span_down"] == pytest.approx(110e6)
+    assert spans["step"] == pytest.approx(29e6)
+    assert spans["span_down_net"] == pytest.approx(81e6)
+    assert spans["monotonic"] == 1
+
+
+def test_band_spans_need_the_centre_and_a_neighbour():
+    with pytest.raises(measure.MeasureError):
+        measure.band_spans({0.2: 2.5e9, 0.6: 2.44e9, 1.0: 2.33e9}, [])
+    with pytest.raises(measure.MeasureError):
+        measure.band_spans({0.2: 2.5e9, 0.4: 2.44e9, 1.0: 2.33e9}, [2.47e9])
+    with pytest.raises(measure.MeasureError):
+        measure.band_spans({0.2: 2.5e9, 0.6: float("nan"), 1.0: 2.33e9}, [2.47e9])
