@@ -24,9 +24,11 @@ SETTLE_AFTER_DONE_S = 20e-9
 RESET_CODE_READ_S = (150e-9, 250e-9)
 
 # Every tank frequency is read less the trapezoidal rule's error at the run's
-# own steps. The logic still counts the simulated tank, which runs 0.8% slow
-# at 20 ps, so a count near a threshold can land the next band.
-STEP_PS = 20
+# own steps. The logic still counts the simulated tank, which runs 0.2% slow
+# at 10 ps, so a count near a threshold can land the next band. At 20 ps
+# ngspice rejects a few points after the logic has moved on, and the Icarus
+# shim stops on the time reversal.
+STEP_PS = 10
 
 # The model's tank swings about its own common mode, so the bridge compares
 # TP alone with that level.
