@@ -12,14 +12,15 @@ import cal  # noqa: E402
 import measure  # noqa: E402
 import modelfit  # noqa: E402
 
+# Every frequency is read less the trapezoidal rule's error, 1.8% at 30 ps
 STEP_PS = 30
 CONTROLS = (0.2, 0.6, 1.0)
 
 # Each level as (band offset, control, dwell), read over the last READ_S of
 # its dwell. The tank starts at 0.2 V, where it settles within 0.2 MHz in
-# 160 ns. After a control step the varactor bias takes some 60 ns a time
-# constant to follow, so the steps dwell longest. The neighbours follow the
-# band's 0.6 V read, and a band step settles within 0.3 MHz in 30 ns.
+# 160 ns. After a control step the varactor bias follows with a time constant
+# of some 60 ns, so the control steps dwell longest. A band step settles
+# within 0.3 MHz in 30 ns.
 LEVELS = ((0, 0.2, 170e-9), (0, 0.6, 200e-9), (1, 0.6, 30e-9), (-1, 0.6, 30e-9), (0, 1.0, 175e-9))
 READ_S = 8e-9
 
@@ -96,6 +97,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     band = forced_band()
+
+    # a half-step run, for the record of the time-step error, sets SIGNOFF_STEP_PS
     step = f"{float(os.environ.get('SIGNOFF_STEP_PS', STEP_PS)):g}p"
     steps = schedule(band)
     levels = [(code, start, stop, read_from) for code, _, start, stop, read_from in steps]
