@@ -13,7 +13,9 @@ control levels and the band step) for the rule's phase error, solving for the
 w whose phase over the run's own saved steps matches the cycles counted
 (``trapezoid_frequency`` in benches/measure.py). The count window is compared
 with the uncorrected frequency, since the logic counts the simulated DIV. The
-model benches and modelfit keep 5 ps steps.
+model benches and modelfit kept 5 ps steps at first, and now correct their
+readings in the same way at longer steps (calmodel-time-step.rst,
+modelfit-time-step.rst).
 
 The correction was checked at three steps, at tt with nominal supply and
 IREF on the extracted tank. The 15 and 7.5 ps runs are

@@ -217,8 +217,9 @@ signoff/vco_tank.toml vco_tank` at commit c160d21).
 
 - The cal bench takes 10 ps steps, at which the trapezoidal rule reads an LC
   tank about 0.2% (5 MHz) slow, and corrects its frequencies for that at the
-  run's own steps, to within about half a MHz. The model benches take 5 ps
-  steps (0.05%).
+  run's own steps, to within about half a MHz. The calmodel bench takes
+  10 ps, modelfit 20 ps, and pnoise and span 30 ps, and each corrects its
+  tank frequencies the same way.
 - The phase noise is a Leeson estimate from .noise and the coil's Q, because
   ngspice has no periodic noise analysis. In the pnoise run of `.ci/run` at
   633d833 it read -107.5 dBc/Hz at 1 MHz with a noise factor of 7.0 and a
