@@ -55,3 +55,10 @@ run with trtol 7 took 94.6 s next to the 10 ps run's 76.1 s, and the hand
 runs of the model deck alone took 31.0 s (5 ps, trtol 1), 29.3 s (5 ps,
 trtol 7) and 8.6 s (10 ps, trtol 7). The characterisation, about 57 s, is
 now most of the bench.
+
+Most of the .ac run's 11 s goes to its 17 operating points, each of which
+fails plain Newton and takes some 700 iterations of gmin stepping. A trial
+with ``.option gminsteps=0`` (source stepping) took 3 s at tt and gave the
+same admittances within 2e-6, but at ss_cold source stepping failed, ngspice
+went on without an error, and the admittances came out 33% off. The .ac run
+keeps gmin stepping.
