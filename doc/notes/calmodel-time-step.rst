@@ -10,8 +10,9 @@ the bench's 77 s (518,000 points), 19 s of it system time.
 The deck now sets ``xtrtol=7`` before the transient, which restores the
 default trtol, and runs at 10 ps. Every tank frequency it reads is corrected
 for the trapezoidal rule at the run's own steps (``measure.tank_frequency``),
-as the cal bench does. The deck then takes 8.6 s (hand runs of the same deck,
-259,500 points with no point rejected). At 20 ps it would take 6 s, but
+as the cal bench does. The deck then takes 8.6 s (259,500 points with no
+point rejected), in hand runs (``ngspice -b``) of the model deck that the
+bench wrote at commit 678f4a6, with its step and trtol edited. At 20 ps it would take 6 s, but
 ngspice rejects a few points there after the logic has moved on, and the
 Icarus shim stops the bench (see calmodel-time-reversal.rst).
 

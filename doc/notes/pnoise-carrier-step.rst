@@ -34,6 +34,7 @@ Against the half-step runs the carrier holds within 0.6 MHz and the phase
 noise within 0.03 dB. Against the old run the phase noise moved by 0.07 dB,
 mostly through the carrier, which is now corrected (4.7 MHz) and read 40 ns
 earlier. The amplitude reads 0.3% lower at 30 ps, which is 0.03 dB of
-carrier power. Hand runs of the same deck to 300 ns at 10, 15, 20 and 30 ps
-read the corrected carrier over 220 to 250 ns as 2433.25, 2433.69, 2433.72
+carrier power. Runs by hand (``ngspice -b``) of the carrier deck that the
+bench wrote at commit 678f4a6, saved from 0 and run to 300 ns at 10, 15, 20
+and 30 ps, read the corrected carrier over 220 to 250 ns as 2433.25, 2433.69, 2433.72
 and 2433.92 MHz, and over 260 to 300 ns 0.26 MHz higher in each.

@@ -22,8 +22,10 @@ level  control  band  ns   read
 5      1.0 V    B     175  f(1.0 V)
 =====  =======  ====  ===  ============================
 
-The order comes from a hand run of 820 ns at 20 ps in band 8 at tt, which
-stepped 0.2 V, 0.6 V, bands 9, 7 and 8, then 1.0 V. At 0.2 V the tank
+The order comes from a run of the bench's deck by hand (``ngspice -b`` on
+the deck of commit c9497b1 with other levels, extracted tank at tt), 820 ns
+at 20 ps in band 8, which stepped 0.2 V, 0.6 V, bands 9, 7 and 8, then
+1.0 V. At 0.2 V the tank
 started and settled within 0.2 MHz of its 280 ns reading by 160 ns, because
 the varactor is nearly flat there. After the step to 0.6 V the frequency
 fell 9 MHz in the first 50 ns and then some 0.1 MHz every 10 ns at 150 ns,
