@@ -178,11 +178,6 @@ def manual_wave(vdd, edge_s=0.2e-9):
     return " ".join(f"{time * 1e9:.6g}n {level:g}" for time, level in points)
 
 
-def tank_frequency(time, difference, start, stop):
-    """Frequency over a span, less the trapezoidal rule's error at the run's own steps."""
-    return measure.trapezoid_frequency(time, start, stop, measure.frequency(time, difference, start, stop))
-
-
 def window_frequency(time, difference, start, stop):
     """Frequency over one count window. Both halves must agree, so a tank that stops fails."""
     centre = (start + stop) / 2
@@ -236,7 +231,7 @@ def calibration(columns, vdd):
         "band": band,
         "count": count,
         "count_error": measure.count_error(count, measure.frequency(time, difference, *windows[-1][:2])),
-        "f_mid": tank_frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
+        "f_mid": measure.tank_frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
         "f_mid_simulated": measure.frequency(time, difference, done_edges[0] + 20e-9, HOLD_S),
     }
 
@@ -259,7 +254,7 @@ def first_code(columns, vdd):
 def stepped(columns):
     """Frequency at each stepped control level of the calibration run."""
     difference = columns["v(tp)"] - columns["v(tn)"]
-    return {control: tank_frequency(columns["time"], difference, start, stop) for control, start, stop in steps()}
+    return {control: measure.tank_frequency(columns["time"], difference, start, stop) for control, start, stop in steps()}
 
 
 def search_step(columns, vdd):

@@ -259,6 +259,22 @@ def test_trapezoid_frequency_needs_steps_it_can_use():
         measure.trapezoid_frequency(np.arange(0, 10e-9, 50e-12), 0, 10e-9, 2.4e9)
 
 
+def test_tank_frequency_reads_a_run_at_20_ps():
+    # 2.44 GHz at 20 ps: pi f h = 0.153310, atan = 0.152125, so the run shows
+    # 2.42115 GHz
+    time = np.arange(0, 50e-9, 20e-12)
+    shown = np.arctan(np.pi * 2.44e9 * 20e-12) / (np.pi * 20e-12)
+    assert shown == pytest.approx(2.42115e9, rel=1e-5)
+    value = np.sin(2 * np.pi * shown * time + 0.3)
+    assert measure.tank_frequency(time, value, 10e-9, 40e-9) == pytest.approx(2.44e9, rel=1e-5)
+
+
+def test_tank_frequency_of_a_flat_line_fails():
+    time = np.arange(0, 50e-9, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.tank_frequency(time, np.zeros_like(time), 10e-9, 40e-9)
+
+
 # Reference current
 
 def test_reference_scales_with_its_tolerance():
@@ -289,3 +305,24 @@ def test_setting_defaults_to_code_2_and_rides_with_the_reference():
 def test_setting_refuses_a_code_out_of_range(value):
     with pytest.raises(measure.MeasureError):
         measure.setting(environment={"SIGNOFF_ISET": value})
+
+
+# Spans of a forced band
+
+def test_band_spans_of_a_falling_band():
+    tuning = {0.2: 2.5480e9, 0.6: 2.4400e9, 1.0: 2.3300e9}
+    spans = measure.band_spans(tuning, [2.4690e9, 2.4135e9])
+    assert spans["span_up"] == pytest.approx(108e6)
+    assert spans["span_down"] == pytest.approx(110e6)
+    assert spans["step"] == pytest.approx(29e6)
+    assert spans["span_down_net"] == pytest.approx(81e6)
+    assert spans["monotonic"] == 1
+
+
+def test_band_spans_need_the_centre_and_a_neighbour():
+    with pytest.raises(measure.MeasureError):
+        measure.band_spans({0.2: 2.5e9, 0.6: 2.44e9, 1.0: 2.33e9}, [])
+    with pytest.raises(measure.MeasureError):
+        measure.band_spans({0.2: 2.5e9, 0.4: 2.44e9, 1.0: 2.33e9}, [2.47e9])
+    with pytest.raises(measure.MeasureError):
+        measure.band_spans({0.2: 2.5e9, 0.6: float("nan"), 1.0: 2.33e9}, [2.47e9])
