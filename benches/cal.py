@@ -123,16 +123,15 @@ REVERSAL = re.compile(r"Error: time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in I
 
 def reversals(output, step_s):
     """Largest time reversal of the logic in a run's output, after taking those lines out."""
-    largest = 0.0
-    for ahead, target in REVERSAL.findall(output):
-        largest = max(largest, float(ahead) - float(target))
-    if largest >= step_s:
-        raise RuntimeError(f"the logic ran {largest * 1e12:.1f} ps ahead of ngspice, a step is {step_s * 1e12:g} ps")
-    return REVERSAL.sub("", output), largest
+    gaps = [float(ahead) - float(target) for ahead, target in REVERSAL.findall(output)]
+    if any(gap >= step_s for gap in gaps):
+        raise RuntimeError(f"the logic ran {max(gaps) * 1e12:.1f} ps ahead of ngspice, a step is {step_s * 1e12:g} ps")
+    return REVERSAL.sub("", output), max(gaps, default=0.0)
 
 
-def run(folder, name, text, step_s):
-    """One ngspice run in the bench's folder. Any error fails the bench.
+def run(folder, name, text, step_s=0.0):
+    """One ngspice run in the bench's folder. Any error fails the bench, and so
+    does a reversal of the logic unless step_s, the run's step, is given.
 
     ngspice's notes go to stderr, unbuffered, and would otherwise land in the
     middle of printed lines, so the two are kept apart.

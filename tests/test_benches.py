@@ -334,3 +334,9 @@ def test_run_folder_needs_a_folder(monkeypatch):
         amp.run_folder("pdown.py")
     monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
     assert amp.run_folder("pdown.py") == "/tmp/run"
+
+
+def test_a_run_without_logic_takes_no_reversal():
+    with pytest.raises(RuntimeError):
+        cal.reversals("Error: time reversal (3.2512e-07->3.251142535e-07) in Icarus Shim VPI!\n", 0.0)
+    assert cal.reversals("Note: Simulation executed from .control section\n", 0.0)[1] == 0.0
