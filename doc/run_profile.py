@@ -14,7 +14,8 @@ from pathlib import Path
 
 def run_seconds(folder):
     """Seconds from the first file written in a run folder to the last."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # a link's target, such as the logic's build, was written before the run
+    times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     if len(times) < 2:
         raise SystemExit(f"run_profile.py: {folder} holds fewer than two files")
     return max(times) - min(times)

@@ -27,6 +27,15 @@ def test_runs_and_fault_reruns_are_timed_apart(tmp_path):
     assert "amp" in text and "2.0" in text and "3.0" in text
 
 
+def test_a_link_to_an_older_build_is_not_timed(tmp_path):
+    make_run(tmp_path / "spec/cal/tt", 1000, 1500)
+    build = tmp_path / "logic.vvp"
+    build.write_text("x")
+    os.utime(build, (100, 100))
+    (tmp_path / "spec/cal/tt/logic.vvp").symlink_to(build)
+    assert run_profile.runs(tmp_path)[("cal", "")] == [500]
+
+
 def test_a_run_folder_without_its_output_fails(tmp_path):
     folder = tmp_path / "spec/amp/tt"
     folder.mkdir(parents=True)
