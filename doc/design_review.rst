@@ -310,8 +310,7 @@ prescaler as schematics with estimated wire loads.
        ``wake_up_iset3_cold``, ``span_up_iset0`` and ``span_up_iset3`` at
        ss_cold with IREF 5% high, and ``span_down_net_iset0`` and
        ``span_down_net_iset3`` at ff_hot with 1.08 V and IREF 5% low. In
-       single runs of each bench (``signoff sim``, commits cd31d6a and
-       c9497b1) they read 0.240, 0.223 and 0.173 V of headroom, wake-up in
+       the run of ``.ci/run`` at 7b079f4 they read 0.240, 0.223 and 0.173 V of headroom, wake-up in
        51.6, 52.6 and 55.9 ns, 92.0 and 96.3 MHz above and 79.6 and 80.8 MHz
        below. The crossings rerun found code 3's headroom short at
        ss_cold_bcs (``doc/notes/iset3-headroom-fast-passives.rst``), which

@@ -196,7 +196,7 @@ and print the chosen band, the calibration time and the tuning curve:
     make calmodel
 
 Calibrate the whole VCO on transistors at typical, with the tank extracted,
-in about 20 minutes of one core, and print the chosen band, its frequencies
+in about 8 to 10 minutes of one core, and print the chosen band, its frequencies
 over the control range, the band step and the calibration's fault flag:
 
     make cal
@@ -212,7 +212,10 @@ Run the tests and the whole sign-off, as CI does:
 `.ci/run` installs what the project uses and then runs `make check`, which
 builds the logic, the Verilog-A model, the coil model and the layout, runs
 the product-code tests, and signs off `signoff/vco_tank.toml` and
-`signoff/vco.toml`. Longer runs are make targets of their own, which CI does
+`signoff/vco.toml`. On an 8-core machine the whole of `.ci/run` took 26
+minutes of wall and 149 CPU-minutes at commit 7b079f4, so a 2-core machine
+needs some 75 minutes (`doc/notes/signoff-cost.rst` has each bench's share).
+Longer runs are make targets of their own, which CI does
 not run: `make crossings` for the crossings of the specification's ranges,
 `make datasheet-data` for the model's mismatch sweep and the datasheet's
 tables in `doc/data/`, and `make plots` for the datasheet's plots from those

@@ -89,13 +89,15 @@ amplitude and wake-up of codes 0, 1 and 3 are from the pdown bench, in band
 15 at 1.0 V, the case of least amplitude in the amp bench at every corner.
 The phase noise is the Leeson estimate of the pnoise bench, and the figure of
 merit takes the core's power as the supply times the tail's nominal current.
+The tail headroom is the amp bench's least over bands 0 and 15, which binds
+in band 0, from the run of `.ci/run` at 7b079f4.
 
 | ISET | tail | supply current at tt | amplitude, ss_hot, IREF 5% low | wake-up, ss_hot | largest device voltage, ff_cold | tail headroom, ss_cold | phase noise at 1 MHz, tt (estimate) | figure of merit | calibrated band and f(0.6 V), tt |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 22 units, 1.10 mA | 2.32 mA | 0.416 V | 61.2 ns | 1.332 V | 0.261 V (band 15) | -107.4 dBc/Hz | 173.9 dB | 8, 2.4430 GHz |
-| 1 | 24 units, 1.20 mA | 2.43 mA | 0.461 V | 63.1 ns | 1.333 V | 0.254 V (band 15) | -107.4 dBc/Hz | 173.6 dB | 8, 2.4376 GHz |
-| 2 (default) | 25 units, 1.25 mA | 2.48 mA | 0.482 V (amp, bands 0 and 15) | 63.1 ns (IREF nominal) | 1.336 V (amp) | 0.214 V (amp, band 0) | -107.5 dBc/Hz | 173.4 dB | 7, 2.4616 GHz |
-| 3 | 29 units, 1.45 mA | 2.68 mA | 0.559 V | 66.7 ns | 1.338 V | 0.185 V (amp, band 0) | -107.5 dBc/Hz | 172.7 dB | 7, 2.4497 GHz |
+| 0 | 22 units, 1.10 mA | 2.32 mA | 0.416 V | 61.2 ns | 1.332 V | 0.240 V | -107.4 dBc/Hz | 173.9 dB | 8, 2.4430 GHz |
+| 1 | 24 units, 1.20 mA | 2.43 mA | 0.461 V | 63.1 ns | 1.333 V | 0.223 V | -107.4 dBc/Hz | 173.6 dB | 8, 2.4376 GHz |
+| 2 (default) | 25 units, 1.25 mA | 2.48 mA | 0.482 V (amp, bands 0 and 15) | 63.1 ns (IREF nominal) | 1.336 V (amp) | 0.214 V | -107.5 dBc/Hz | 173.4 dB | 7, 2.4616 GHz |
+| 3 | 29 units, 1.45 mA | 2.68 mA | 0.559 V | 66.7 ns | 1.338 V | 0.173 V (IREF 5% high) | -107.5 dBc/Hz | 172.7 dB | 7, 2.4497 GHz |
 
 Code 0 is the least tail that keeps 0.4 V at ss_hot with IREF 5% low (21
 units read 0.393 V). Code 3 stops where the tail keeps some 0.19 V at
@@ -105,6 +107,16 @@ with its current about as fast as the carrier's power does. So code 3 buys
 amplitude margin rather than estimated phase noise, and the low-power code 0
 has the best figure of merit. The stretch goal of -110 dBc/Hz is missed in
 every setting (see Notes).
+
+In the same run at 7b079f4, at ss_cold with IREF 5% high, where the gate
+line is slowest, the wake-up took 51.6, 52.6 and 55.9 ns for codes 0, 1 and
+3. The band that calibration lands tunes 92.0 MHz above f(0.6 V) with code 0
+and 96.3 MHz with code 3 at ss_cold with IREF 5% high, and 79.6 and
+80.8 MHz below it, less one band step, at ff_hot with 1.08 V and IREF 5% low
+(span bench, at least 60 MHz). At the crossing of slow transistors with fast
+resistors (ss_cold_bcs) code 3 keeps only 0.148 V of tail headroom, or
+0.138 V with IREF 5% high, so code 3 is not yet fit for that case
+(`doc/crossings.rst`).
 
 With EN low the supply current reads 0.034 uA at tt and 0.47 uA at ff_hot,
 where leakage peaks (pdown bench). From EN rising to 90% of the final
