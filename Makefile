@@ -48,7 +48,7 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Calibrate at typical and print the band and frequencies: the model with the
-# logic in two to three minutes, or the transistors in about 20. Both run at the
+# logic in about a minute, or the transistors in about 8 to 10. Both run at the
 # nominal supply and reference alone, leaving out the rows kept at other ones.
 NOMINAL := --samples 0 --at vdd=1.2 --at iref_tol=1
 

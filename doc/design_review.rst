@@ -248,7 +248,8 @@ prescaler as schematics with estimated wire loads.
        step), ``tests/test_benches.py`` (steady amplitude), and the row
        ``first_window_drift``, at most 2 MHz at tt and ss_cold. In the run of
        ``.ci/run`` at 633d833 it read 0.49 MHz at tt and 0.39 MHz at
-       ss_cold.
+       ss_cold. The cal bench now takes 20 ps steps with xtrtol 7, within
+       0.25 MHz of a run at 10 ps (same note).
    * - MD1
      - With EN low the prescaler's bias diode took vco_tail's mirror leakage,
        so every CML tail still conducted, the converter's output node floated

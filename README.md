@@ -190,7 +190,7 @@ Magic, Netgen and KLayout, Python 3, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`. `make deps` installs the Python packages (pytest, numpy,
 matplotlib, gdstk and klayout), and each command below runs it first.
 
-Calibrate at typical on the model, with the logic, in two to three minutes,
+Calibrate at typical on the model, with the logic, in about a minute,
 and print the chosen band, the calibration time and the tuning curve:
 
     make calmodel

@@ -227,9 +227,11 @@ signoff/vco_tank.toml vco_tank` at commit c160d21).
 
 ## Notes
 
-- The cal bench takes 10 ps steps, at which the trapezoidal rule reads an LC
-  tank about 0.2% (5 MHz) slow, and corrects its frequencies for that at the
-  run's own steps, to within about half a MHz. The calmodel bench takes
+- The cal bench takes 20 ps steps, at which the trapezoidal rule reads an LC
+  tank about 0.8% (19 MHz) slow, and corrects its frequencies for that at the
+  run's own steps, to within about a third of a MHz. The logic counts the
+  simulated DIV, so a run can land one band away from where the circuit
+  would, and the rows then judge that band. The calmodel bench takes
   10 ps, modelfit 20 ps, and pnoise and span 30 ps, and each corrects its
   tank frequencies the same way.
 - The phase noise is a Leeson estimate from .noise and the coil's Q, because
