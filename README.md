@@ -57,7 +57,7 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 
 The figures below come from one `signoff run signoff/vco.toml` and one
 `signoff run signoff/vco_tank.toml`, made by `.ci/run` on a clean clone of
-commit 710d0a0, which ended `SIGNOFF PASS` for both. In every bench the tank
+commit 7b079f4, which ended `SIGNOFF PASS` for both. In every bench the tank
 (core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
 extracted by signoff, with the coil
 as its generated model. The tail mirror, the rest switches (vco_rest) and the
@@ -73,39 +73,39 @@ since ngspice has no periodic noise analysis, and its stretch goal is missed.
 
 | figure | limit | typical | worst (where) | tank | bench |
 |---|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.350 GHz | 2.366 GHz (ff_hot) | extracted | cal |
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.350 GHz | 2.362 GHz (ff_hot) | extracted | cal |
 | calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.521 GHz (ss_cold) | extracted | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 21.6 MHz | | extracted | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 20.8 MHz | | extracted | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted | cal |
-| count window against measured frequency | at most 1 count | 0.83 | 0.83 (tt) | extracted | cal |
+| count window against measured frequency | at most 1 count | 0.08 | 0.59 (ss_cold) | extracted | cal |
 | tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 101 MHz (ss_cold) | extracted | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 110 MHz | 94 MHz (ff_hot) | extracted | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 110 MHz | 98 MHz (ff_hot) | extracted | cal |
 | calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted | cal |
-| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.30 MHz | 0.31 MHz (ss_cold) | extracted | cal |
-| tank amplitude, peak differential | at least 0.4 V | 0.693 V | 0.509 V (ss_hot) | extracted | amp |
-| start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 9.7 ns (ss_hot) | extracted | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
+| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.23 MHz | 0.40 MHz (ss_cold) | extracted | cal |
+| tank amplitude, peak differential | at least 0.4 V | 0.694 V | 0.509 V (ss_hot) | extracted | amp |
+| start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 10.0 ns (ss_hot) | extracted | startup |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9993 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
 | core and prescaler supply current | at most 6 mA at tt | 2.48 mA | | extracted | supply |
-| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.34 V (ff_cold) | extracted | amp |
+| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.33 V (ff_cold) | extracted | amp |
 | highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.514 GHz | extracted | cal |
 | tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 94 MHz | extracted | cal |
 | tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.482 V | extracted | amp |
-| lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.379 GHz | extracted | cal |
-| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.568 GHz | extracted | cal |
-| tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 81 MHz | extracted | cal |
+| lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.377 GHz | extracted | cal |
+| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.571 GHz | extracted | cal |
+| tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 83 MHz | extracted | cal |
 | tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.642 V | extracted | amp |
-| start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.5 ns | extracted | startup |
+| start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.7 ns | extracted | startup |
 | prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
 | supply current with EN low | at most 1 uA at tt (own row) | 0.034 uA | 0.47 uA (ff_hot, printed) | extracted | pdown |
 | wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 37 ns | 63 ns (ss_hot) | extracted | pdown |
 | calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 9 | extracted, model | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.408% (band 0) | | extracted, model | modelfit |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.332% | | extracted, model | modelfit |
 | logic testbench, failed checks | 0 | 0 | | RTL | logic |
 | reset test, unknown outputs | 0 | 0 | | RTL | logic |
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
 | tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.726 V | 0.546 V (ss_hot) | extracted | tank |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.5 dBc/Hz | | extracted | pnoise |
+| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.4 dBc/Hz | | extracted | pnoise |
 
 The datasheet, `doc/datasheet.md`, adds the model's figures over mismatch
 and its plots. The crossings of the specification's ranges are recorded in
