@@ -26,6 +26,14 @@ system), from ``/usr/bin/time``. A first run at commit 2432d29 failed the
 pnoise and span benches, which call the cal bench's ``run`` and had not been
 given its new step argument; 7b079f4 makes the argument optional.
 
+A second clean-clone run, of d362361 (7b079f4 with this note's generator and
+its tests), ended ``SIGNOFF PASS`` on both configurations an hour later, on
+the same machine, after 33:12 of wall and 184.8 CPU-min (10,917 s user,
+173 s system). Every bench took some 25% longer there: the same cal deck at
+tt spent 654 s in ngspice against 509 s in the first run, and 715 against
+566 s at ff_cold. The machine's own speed moved that much between the two
+runs, so the sum is held to 190 CPU-min with little to spare.
+
 One cal run at tt (``signoff sim signoff/vco.toml cal --corner tt --samples 0
 --at vdd=1.2 --at iref_tol=1 --at iset=2``) gives the machine's speed. On
 this machine it took 979 s of CPU (user and system) at 8158ffa, run beside
@@ -121,6 +129,8 @@ machine.
      - 149.5 min
      - 682 min
 
-The runs' times add up to the CPU time of the whole run within a minute. On
+The runs' times add up to the CPU time of the whole run within a minute. In
+the second run they summed to 185.5 min, with cal at 116.1 min (542 to 716 s
+a run). On
 the project's 2-core machines the same CPU time is some 75 minutes of wall,
 and about twice that on a machine as slow as the one of the 8158ffa run.

@@ -213,8 +213,8 @@ Run the tests and the whole sign-off, as CI does:
 builds the logic, the Verilog-A model, the coil model and the layout, runs
 the product-code tests, and signs off `signoff/vco_tank.toml` and
 `signoff/vco.toml`. On an 8-core machine the whole of `.ci/run` took 26
-minutes of wall and 149 CPU-minutes at commit 7b079f4, so a 2-core machine
-needs some 75 minutes (`doc/notes/signoff-cost.rst` has each bench's share).
+to 33 minutes of wall and 149 to 185 CPU-minutes (at commits 7b079f4 and
+d362361, the same benches), so a 2-core machine needs some 75 to 95 minutes (`doc/notes/signoff-cost.rst` has each bench's share).
 Longer runs are make targets of their own, which CI does
 not run: `make crossings` for the crossings of the specification's ranges,
 `make datasheet-data` for the model's mismatch sweep and the datasheet's
