@@ -132,5 +132,6 @@ machine.
 The runs' times add up to the CPU time of the whole run within a minute. In
 the second run they summed to 185.5 min, with cal at 116.1 min (542 to 716 s
 a run). On
-the project's 2-core machines the same CPU time is some 75 minutes of wall,
-and about twice that on a machine as slow as the one of the 8158ffa run.
+the project's 2-core machines the same CPU time is some 75 to 95 minutes of
+wall, and two to three times that on a machine as slow as the one of the
+8158ffa run.
