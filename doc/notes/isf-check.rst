@@ -64,6 +64,6 @@ The devices are noisiest near the voltage peaks, where Gamma is near zero, so th
 noise over the cycle counts 1.2 dB less than the held-node noise taken as
 stationary. The bench's Leeson white term lies 0.3 dB above the ISF figure,
 so it does not flatter the core. The ISF's mean of 0.046 is small, so the
-upconversion of the devices' own 1/f noise through Gamma's mean is weak.
-The bench's 1/f corner, which comes from the devices' flicker at the DC point,
-is therefore an upper bound rather than an estimate of that upconversion.
+upconversion of the devices' own 1/f noise through Gamma's mean is weak. We did
+not check the other ways flicker reaches the frequency (through the amplitude
+and the varactors), so the bench's 1/f corner is left as it is.
