@@ -307,3 +307,98 @@ def kvco(tuning):
         raise MeasureError(f"KVCO needs two or more distinct control points, got {volts}")
     gains = [abs(tuning[later] - tuning[earlier]) / (later - earlier) for earlier, later in zip(volts, volts[1:])]
     return worst(gains, max), worst(gains, min)
+
+
+def cycle_mean(time, value, clock, start, stop):
+    """Mean of value over the whole periods of clock between start and stop.
+
+    The ends are interpolated to the clock's own crossings, since leaving out
+    the part steps at either end reads a 0.24 V bias some 1% off over 5 ns.
+    """
+    edges = crossings(time, clock)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasureError(f"no whole clock period between {start:g} and {stop:g} s")
+    first, last = edges[0], edges[-1]
+    inside = (time > first) & (time < last)
+    times = np.concatenate([[first], time[inside], [last]])
+    values = np.concatenate([[np.interp(first, time, value)], value[inside], [np.interp(last, time, value)]])
+    return float(np.trapezoid(values, times) / (last - first))
+
+
+def fit_gains(times, frequencies, inputs):
+    """Gain of the frequency on each input, fitted with a constant and a linear drift.
+
+    times and frequencies hold one value for each window, inputs maps a name to
+    that input's value in each window. Returns ({name: gain}, rms residual).
+    Every input must move against the others and the drift, or the fit fails.
+    """
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    columns = {name: np.asarray(values, dtype=float) for name, values in inputs.items()}
+    if any(column.shape != times.shape for column in [frequencies, *columns.values()]) or times.ndim != 1:
+        raise MeasureError("every input needs one value for each window")
+    if len(times) < len(columns) + 3:
+        raise MeasureError(f"{len(times)} windows can't fit {len(columns)} gains with a constant and a drift")
+    if not all(np.all(np.isfinite(column)) for column in [times, frequencies, *columns.values()]):
+        raise MeasureError("a window's reading is not finite")
+    spread = [np.ptp(column) for column in columns.values()]
+    if np.ptp(times) <= 0 or min(spread, default=1.0) <= 0:
+        raise MeasureError("an input, or the time, does not move over the windows")
+
+    # scaled to unit spread, so that the rank test compares like with like
+    scales = [np.ptp(times), *spread]
+    matrix = np.column_stack([np.ones_like(times), (times - times.mean()) / scales[0]]
+                             + [column / scale for column, scale in zip(columns.values(), scales[1:])])
+    if np.linalg.matrix_rank(matrix, tol=1e-6 * len(times)) < matrix.shape[1]:
+        raise MeasureError("the inputs move together, so their gains can't be told apart")
+    solution, *_ = np.linalg.lstsq(matrix, frequencies, rcond=None)
+    residual = frequencies - matrix @ solution
+    gains = {name: float(value / scale) for name, value, scale in zip(columns, solution[2:], scales[1:])}
+    return gains, float(np.sqrt(np.mean(residual**2)))
+
+
+def modulation_term(gain, density, offset_hz):
+    """Phase noise of a frequency gain times a noise density, K^2 S / (2 fm^2), as a ratio per Hz."""
+    if not all(math.isfinite(value) for value in (gain, density, offset_hz)) or density < 0 or offset_hz <= 0:
+        raise MeasureError(f"no modulation term from gain {gain}, density {density} and offset {offset_hz}")
+    return (gain * density) ** 2 / (2 * offset_hz**2)
+
+
+def dbc(ratio):
+    """A ratio per Hz in dBc/Hz. Nothing, or less, fails."""
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise MeasureError(f"{ratio} is not a noise power")
+    return 10 * math.log10(ratio)
+
+
+def read_noise_raw(path):
+    """Vectors of an ngspice ascii raw file of a noise spectrum: (names, {name: array}).
+
+    Contributions with the same name are added in power, and names keep their
+    order of first appearance.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no noise file {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path} is not an ngspice ascii raw file") from None
+    if len(values) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(values)} values, not {points} points of {count} vectors")
+    try:
+        table = np.array(values, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors[name] = np.sqrt(vectors.get(name, 0.0) ** 2 + table[:, index] ** 2)
+    return list(vectors), vectors

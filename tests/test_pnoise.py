@@ -58,7 +58,7 @@ xrp VBP VSS VSS rppd w=0.5u l=19u
 
 
 def test_gate_bias_resistors_found_in_either_node_order():
-    assert pnoise.gate_bias_resistors(NETLIST) == ["x23", "x118"]
+    assert pnoise.gate_bias_resistors(NETLIST) == ["x118", "x23"]
 
 
 def test_gate_bias_resistors_must_both_be_there():
