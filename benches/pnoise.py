@@ -257,19 +257,21 @@ def leeson(noise_factor, power_w, carrier_hz, quality, corner_hz, offset_hz, tem
     return 10 * math.log10(thermal * resonator * (1 + corner_hz / offset_hz))
 
 
-def schedule(states=STATES, steps=STEPS):
+def schedule(states=STATES, steps=STEPS, dwell_s=DWELL_S, settle_s=SETTLE_S):
     """Each window of the step run as (source values, start, stop, read_from).
 
     The first window is the carrier's own, with every source at zero.
     """
+    if not 0 < settle_s < dwell_s:
+        raise measure.MeasureError(f"a window of {dwell_s:g} s can't settle for {settle_s:g} s")
     start, stop = CARRIER_WINDOW_S
     windows = [(dict.fromkeys(steps, 0.0), 0.0, stop, start)]
     for source, sign in states:
         if source is not None and source not in steps:
             raise measure.MeasureError(f"no step size for {source}")
         values = {name: sign * size if name == source else 0.0 for name, size in steps.items()}
-        windows.append((values, stop, stop + DWELL_S, stop + SETTLE_S))
-        stop += DWELL_S
+        windows.append((values, stop, stop + dwell_s, stop + settle_s))
+        stop += dwell_s
     return windows
 
 
@@ -407,9 +409,11 @@ def main():
     varactor = [f"xtank.{node}" for node in gate_nodes(netlist_text, *GATES["varactor"])]
     pmos = [f"xtank.{node}" for node in gate_nodes(netlist_text, *GATES["pmos"])]
 
-    # sensitivity run: a half-step run, for the record of the time-step error, sets SIGNOFF_STEP_PS
+    # Runs for the record of the time-step and settling errors set
+    # SIGNOFF_STEP_PS, SIGNOFF_DWELL_NS and SIGNOFF_SETTLE_NS.
     step = float(os.environ.get("SIGNOFF_STEP_PS", STEP_PS))
-    windows = schedule()
+    windows = schedule(dwell_s=float(os.environ.get("SIGNOFF_DWELL_NS", DWELL_S * 1e9)) * 1e-9,
+                       settle_s=float(os.environ.get("SIGNOFF_SETTLE_NS", SETTLE_S * 1e9)) * 1e-9)
     nodes = " ".join(f"v({node})" for node in ["tp", "tn", *varactor, *pmos, "vctrl"])
     cal.run(folder, "steps", STEP_DECK.format(
         circuit=CIRCUIT.format(bits=bits(BAND, "VDDR"), **settings), step=f"{step:g}p",
