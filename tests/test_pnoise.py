@@ -108,7 +108,7 @@ def sine_columns(frequency_of, stop_s, step_s=2e-12):
 
 def test_window_frequency_across_a_phase_step():
     # 2.4 GHz with a phase step of 0.5 rad at 20 ns: the later crossings come 33.16 ps early, so
-    # the 47 cycles between 10 and 30 ns span 19.550 ns and read 3.99 MHz high
+    # the 48 cycles between 10 and 30 ns span 19.967 ns and read 3.99 MHz high
     frequency, step, shift = 2.4e9, 20e-9, 0.5
     time = np.arange(0.0, 40e-9, 1e-12)
     value = np.sin(2 * np.pi * frequency * time + shift * (time >= step))
@@ -119,7 +119,7 @@ def test_window_frequency_across_a_phase_step():
     cycles = len(edges) - 1
     expected = cycles / (cycles / frequency - shift / (2 * np.pi * frequency))
     assert measure.frequency(time, value, 10e-9, 30e-9) == pytest.approx(expected, rel=1e-6)
-    assert cycles == 47
+    assert cycles == 48
     assert expected - frequency == pytest.approx(3.99e6, rel=0.01)
 
 
