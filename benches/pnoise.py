@@ -31,7 +31,7 @@ STEPS = {"vbv": 5e-3, "vbp": 10e-3, "tail": 25e-6, "supply": 30e-3}
 STATES = (("vbv", 1), ("vbv", -1), ("vbp", 1), ("vbp", -1), ("tail", 1), ("tail", -1),
           ("supply", 1), ("supply", -1), (None, 0))
 DWELL_S = 30e-9
-SETTLE_S = 10e-9
+SETTLE_S = 15e-9
 EDGE_S = 0.5e-9
 
 GATES = {"varactor": ("VBV", "xvar_gv"), "pmos": ("VBP", "xcore_gp")}
@@ -289,8 +289,9 @@ def step_gains(columns, windows, varactor, pmos):
 
     The varactor and PMOS gates lag their bias pins by tens of ns, so each
     window reads the gates' own common mode over whole periods rather than
-    waiting for them. The control pin moves a few 100 uV while the varactor
-    gates slew, and its gain is fitted too.
+    waiting for them. While the varactor gates slew, their channel current
+    moves the control pin by a few 100 uV through the loop filter's 1 kOhm,
+    so the varactor's gain is taken on the gate less the control voltage.
     """
     time, difference = columns["time"], columns["v(tp)"] - columns["v(tn)"]
     readings = {name: [] for name in ("time", "frequency", "varactor", "pmos", "control", "tail", "supply")}
@@ -302,7 +303,8 @@ def step_gains(columns, windows, varactor, pmos):
             readings[name].append(sum(means) / len(means))
         readings["tail"].append(values["tail"])
         readings["supply"].append(values["supply"])
-    inputs = {name: readings[name] for name in ("varactor", "pmos", "control", "tail", "supply")}
+    inputs = {name: readings[name] for name in ("pmos", "tail", "supply")}
+    inputs["varactor"] = [gate - control for gate, control in zip(readings["varactor"], readings["control"])]
     gains, residual = measure.fit_gains(readings["time"], readings["frequency"], inputs)
     return gains, residual, readings
 

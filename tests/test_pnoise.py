@@ -124,7 +124,7 @@ def test_window_frequency_across_a_phase_step():
 
 
 def test_gains_of_a_synthetic_step_run():
-    # frequency = 2.44 GHz + 450 MHz/V varactor + 90 MHz/V pmos - 450 MHz/V control
+    # frequency = 2.44 GHz + 450 MHz/V on the varactor gates less the control + 90 MHz/V pmos
     # - 56 MHz/mA tail - 4 MHz/V supply + 0.1 MHz/us drift, each gate following its pin at once
     windows = pnoise.schedule()
     gains = {"varactor": 450e6, "pmos": 90e6, "control": -450e6, "tail": -56e9, "supply": -4e6}
@@ -148,8 +148,9 @@ def test_gains_of_a_synthetic_step_run():
     columns = {"time": time, "v(tp)": value, "v(tn)": -value, "v(g1)": inputs["varactor"], "v(g2)": inputs["varactor"],
                "v(p1)": inputs["pmos"], "v(p2)": inputs["pmos"], "v(vctrl)": inputs["control"]}
     found, residual, readings = pnoise.step_gains(columns, windows, ["g1", "g2"], ["p1", "p2"])
-    for name, gain in gains.items():
-        assert found[name] == pytest.approx(gain, rel=0.01), name
+    assert sorted(found) == ["pmos", "supply", "tail", "varactor"]
+    for name, gain in found.items():
+        assert gain == pytest.approx(gains[name], rel=0.01), name
     assert residual < 5e3
     assert len(readings["frequency"]) == len(windows)
 
