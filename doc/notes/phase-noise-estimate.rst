@@ -171,12 +171,12 @@ Cost
 
 User and system CPU of one bench run on this machine, from /usr/bin/time:
 
-===================  ===============  =================
+===================  ================  ===============
 run                  before (8cd5137)  after (c9d55e7)
-===================  ===============  =================
-ISET 2 (default)     34.2 s           134.3 s
+===================  ================  ===============
+ISET 2 (default)     34.2 s            134.3 s
 ISET 0               not timed         70.5 s
-===================  ===============  =================
+===================  ================  ===============
 
 The default setting carries the two temperature runs (about 60 s). Over the
 four settings of the sign-off, pnoise goes from about 2.3 to about 5.7
