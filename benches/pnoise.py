@@ -101,8 +101,8 @@ xrest TP TN VDD VDD 0 vco_rest
 rbn IBN 0 3k
 rshort TP TN 1 noisy=0
 bfn FN 0 v={frequency_noise}
-bvg VG 0 v=(v(xtank.{varactor[0]})+v(xtank.{varactor[1]}))/2
-bvp VP 0 v=(v(xtank.{pmos[0]})+v(xtank.{pmos[1]}))/2
+bvg VG 0 v=(v({varactor[0]})+v({varactor[1]}))/2
+bvp VP 0 v=(v({pmos[0]})+v({pmos[1]}))/2
 bit IT 0 v=i(vpt)
 bir IR 0 v=i(vbgs)
 
@@ -312,9 +312,11 @@ def step_gains(columns, windows, varactor, pmos):
 def device_totals(names, vectors):
     """Each device's own total among the noise contributions, by its instance path."""
     names = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
     totals = {}
     for name in names:
-        if any(name.startswith(other + "_") for other in names if other != name):
+        # a device's parts are named after it, with a suffix
+        if any(name[:index] in known for index, letter in enumerate(name) if letter == "_" and index > len("onoise_")):
             continue
         parts = name[len("onoise_"):].split(".")
         path = ".".join(parts[1:-1]) if len(parts) > 2 else parts[-1]
@@ -416,12 +418,12 @@ def main():
     step = float(os.environ.get("SIGNOFF_STEP_PS", STEP_PS))
     windows = schedule(dwell_s=float(os.environ.get("SIGNOFF_DWELL_NS", DWELL_S * 1e9)) * 1e-9,
                        settle_s=float(os.environ.get("SIGNOFF_SETTLE_NS", SETTLE_S * 1e9)) * 1e-9)
-    nodes = " ".join(f"v({node})" for node in ["tp", "tn", *varactor, *pmos, "vctrl"])
+    saved = [f"v({node})" for node in ["tp", "tn", *varactor, *pmos, "vctrl"]]
     cal.run(folder, "steps", STEP_DECK.format(
         circuit=CIRCUIT.format(bits=bits(BAND, "VDDR"), **settings), step=f"{step:g}p",
-        stop=f"{windows[-1][2] * 1e9:g}n", save=f"{CARRIER_WINDOW_S[0] * 1e9 - 10:g}n", nodes=nodes,
+        stop=f"{windows[-1][2] * 1e9:g}n", save=f"{CARRIER_WINDOW_S[0] * 1e9 - 10:g}n", nodes=" ".join(saved),
         **{name: source_wave(windows, name) for name in STEPS}, **common))
-    columns = measure.read_wrdata(folder / "steps.txt", ["v(tp)", "v(tn)", *[f"v({node})" for node in [*varactor, *pmos, "vctrl"]]])
+    columns = measure.read_wrdata(folder / "steps.txt", saved)
     time, difference = columns["time"], columns["v(tp)"] - columns["v(tn)"]
     carrier = measure.tank_frequency(time, difference, *CARRIER_WINDOW_S)
     amplitude = measure.amplitude(time, difference, *CARRIER_WINDOW_S)
@@ -448,8 +450,8 @@ def main():
                        f"+{k_vbp / 2e6:.9g}*(v({pmos[0]})+v({pmos[1]}))+{k_tail / 1e6:.9g}*i(vpt)")
     cal.run(folder, "noise", NOISE_DECK.format(
         circuit=CIRCUIT.format(bits=bits(BAND), **settings),
-        frequency_noise=frequency_noise, varactor=[node.split(".", 1)[1] for node in varactor],
-        pmos=[node.split(".", 1)[1] for node in pmos], bias_noise=" ".join(f"onoise_n.xtank.{name}.nr1" for name in resistors),
+        frequency_noise=frequency_noise, varactor=varactor, pmos=pmos,
+        bias_noise=" ".join(f"onoise_n.xtank.{name}.nr1" for name in resistors),
         paths=paths_control(), transfers=transfers_control(vdd, reference_v), **common))
 
     # core
@@ -484,7 +486,8 @@ def main():
     groups = dict(GROUPS)
     for name, (pin, stem) in GATES.items():
         found = gate_nodes(netlist_text, pin, stem)
-        groups[f"{name}_resistors"] = "|".join(rf"xtank\.{resistor}" for names_ in found.values() for resistor in names_)
+        biased = [resistor for listed in found.values() for resistor in listed]
+        groups[f"{name}_resistors"] = "|".join(rf"xtank\.{resistor}" for resistor in biased)
     totals = device_totals(names, vectors)
     shares = group_shares(totals, at, groups)
     reference_power = shares["reference"] * bias_sum[at]
