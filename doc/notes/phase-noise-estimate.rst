@@ -162,6 +162,25 @@ less of the VBV path cancelled. Halving the step moves the figure by
 0.16 dB. Both errors are small against the 16 dB by which the stretch is
 missed, and both lie on the side of a worse figure.
 
+The pushing figures were checked against the carrier of whole bench runs at
+VDD 1.14 and 1.26 V and at IREF 5% low and high, each from its own operating
+point (the same command with ``--at vdd=1.14``, ``--at vdd=1.26``, ``--at
+iref_tol=0.95`` or ``--at iref_tol=1.05``, commit c9d55e7):
+
+==========  ============  ============  =============  ==================
+pushing     low end       high end      from carriers  bench at nominal
+==========  ============  ============  =============  ==================
+VDD         2432.08 MHz   2434.86 MHz   23.2 MHz/V     27.0 MHz/V
+IREF        2427.98 MHz   2438.46 MHz   1.05 MHz/%     1.19 MHz/%
+==========  ============  ============  =============  ==================
+
+The bench prints 30.0 and 26.1 MHz/V at the two supply ends and 1.27 and
+1.01 MHz/% at the two IREF ends, so the large steps see some of the curve,
+and the carriers still read 10 to 15% below the bench's figures. Part of
+the gap is the prescaler's bias path, which the bench leaves out, and part is
+that the operating points are those of the quiet circuit. The bench's
+figures should be taken as good to about 15%.
+
 The .noise analysis takes the bias paths at the DC operating point, without
 the oscillation, so the transfer from a bias source to a gate node is the
 one the quiet circuit has. The gains come from the oscillating circuit.
