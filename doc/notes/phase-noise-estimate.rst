@@ -176,10 +176,10 @@ IREF        2427.98 MHz   2438.46 MHz   1.05 MHz/%     1.19 MHz/%
 
 The bench prints 30.0 and 26.1 MHz/V at the two supply ends and 1.27 and
 1.01 MHz/% at the two IREF ends, so the large steps see some of the curve,
-and the carriers still read 10 to 15% below the bench's figures. Part of
-the gap is the prescaler's bias path, which the bench leaves out, and part is
-that the operating points are those of the quiet circuit. The bench's
-figures should be taken as good to about 15%.
+and the carriers still read 10 to 15% below the bench's figures. The
+prescaler's bias path, which the bench leaves out, and the quiet circuit's
+operating points may account for the gap, which we have not traced. The
+bench's pushing figures should be taken as good to about 15%.
 
 The .noise analysis takes the bias paths at the DC operating point, without
 the oscillation, so the transfer from a bias source to a gate node is the
