@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Generates the datasheet's plots doc/vco_tuning.png, vco_kvco.png, vco_cal_trace.png and vco_cal_mismatch.png
+"""Generates the datasheet's plots doc/vco_tuning.png, vco_kvco.png, vco_cal_trace.png, vco_cal_mismatch.png
+and vco_phase_noise.png
 from the tables in doc/data, without simulating."""
 
 import io
@@ -179,14 +180,36 @@ def mismatch_plot(mismatch):
     save(figure, "vco_cal_mismatch.png")
 
 
+NOISE_LINES = (("whole", "whole estimate", "k", "-"), ("core", "core (Leeson)", "tab:blue", "-"),
+               ("bias", "bias paths, correlated sum", "tab:red", "-"), ("varactor_gates", "varactor gates", "tab:orange", "--"),
+               ("tail", "tail current", "tab:green", "--"), ("pmos_gates", "PMOS gates", "tab:purple", "--"))
+
+
+def noise_plot(table):
+    comments, rows = table
+    figure, axis = plt.subplots(figsize=(6.4, 4.4))
+    offsets = [row["offset_hz"] for row in rows]
+    for key, label, colour, style in NOISE_LINES:
+        axis.semilogx(offsets, [row[key] for row in rows], style, color=colour, marker="o", markersize=3, label=label)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title("Phase noise at tt, ISET code 2, band 8 at 0.6 V (estimate)", fontsize=10)
+    axis.grid(True, which="both", color="0.9")
+    axis.legend(fontsize=7)
+    figure.subplots_adjust(bottom=0.2)
+    footer(figure, [("phase_noise.csv", comments)], "Extracted tank on transistors.")
+    save(figure, "vco_phase_noise.png")
+
+
 def main():
     try:
         tables = {name: data.read_table(data.DATA / f"{name}.csv")
-                  for name in ("model_curves", "transistor_points", "mismatch", "cal_trace")}
+                  for name in ("model_curves", "transistor_points", "mismatch", "cal_trace", "phase_noise")}
         tuning_plot(tables["model_curves"], tables["transistor_points"])
         kvco_plot(tables["mismatch"])
         trace_plot(tables["cal_trace"])
         mismatch_plot(tables["mismatch"])
+        noise_plot(tables["phase_noise"])
     except DataError as error:
         sys.exit(f"plots.py: {error}")
     return 0

@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -158,3 +159,39 @@ def test_model_curve_levels_cover_the_control_range():
     assert all(later[1] == pytest.approx(earlier[2]) for earlier, later in zip(steps, steps[1:]))
     assert "vb3 B3 0 1.2" in model_curves.deck(9, ".model tankmodel vco_tank_model", VDD, steps)
     assert "vb1 B1 0 0" in model_curves.deck(9, ".model tankmodel vco_tank_model", VDD, steps)
+
+
+# phase-noise terms
+
+NOISE_HEADER = "frequency core vbv_pin vbp_pin tail varactor_gates pmos_gates bias whole"
+
+
+def noise_run(root, text):
+    folder = root / "pnoise"
+    folder.mkdir()
+    (folder / "phase_noise.txt").write_text(text)
+    return argparse.Namespace(run=folder)
+
+
+def test_noise_table_keeps_every_term(tmp_path, monkeypatch):
+    monkeypatch.setattr(data, "DATA", tmp_path)
+    line = "1e6 -110 -120 -125 -121 -119 -126 -117 -109.2"
+    data.make_noise(noise_run(tmp_path, f"{NOISE_HEADER}\n1e4 -50 -60 -65 -61 -59 -66 -57 -49.2\n{line}\n"))
+    comments, rows = data.read_table(tmp_path / "phase_noise.csv")
+    assert rows[1]["whole"] == -109.2 and rows[1]["offset_hz"] == 1e6
+    assert data.run_line(comments).endswith("--at iset=2`")
+
+
+@pytest.mark.parametrize("text", [f"{NOISE_HEADER}\n1e6 -110 -120\n1e7 -130 -140\n",
+                                  "frequency core whole\n1e6 -110 -109\n1e7 -130 -129\n",
+                                  f"{NOISE_HEADER}\n1e6 -110 -120 -125 -121 -119 -126 -117 nan?\n1e7 " + "-1 " * 8])
+def test_noise_table_refuses_a_garbled_file(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(data, "DATA", tmp_path)
+    with pytest.raises(data.DataError):
+        data.make_noise(noise_run(tmp_path, text))
+
+
+def test_noise_table_refuses_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(data, "DATA", tmp_path)
+    with pytest.raises(data.DataError):
+        data.make_noise(argparse.Namespace(run=tmp_path / "absent"))
