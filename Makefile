@@ -102,7 +102,7 @@ crossing-%: rtl models layout
 DATASHEET ?= $(BUILD)/datasheet
 DATASHEET_JOBS ?= 3
 
-.PHONY: mismatch datasheet-points datasheet-model datasheet-data plots
+.PHONY: mismatch datasheet-points datasheet-model datasheet-noise datasheet-data plots
 
 mismatch: rtl models layout
 	rm -rf $(DATASHEET)/mismatch
@@ -126,11 +126,21 @@ datasheet-model: models
 	$(PYTHON) doc/model_curves.py $(DATASHEET)/mismatch/spec/calmodel/tt --work $(DATASHEET)/curves -j $(DATASHEET_JOBS)
 	$(PYTHON) doc/datasheet_data.py trace $(DATASHEET)/mismatch/spec/calmodel/tt
 
+# phase-noise terms of the default setting at tt
+datasheet-noise: rtl models layout
+	rm -rf $(DATASHEET)/pnoise
+	mkdir -p $(DATASHEET)
+	signoff sim signoff/vco.toml pnoise --corner tt --samples 0 --at vdd=1.2 --at iref_tol=1 --at iset=2 \
+	  --out $(DATASHEET)/pnoise > $(DATASHEET)/pnoise.log 2>&1 \
+	  || echo "pnoise: a row missed or a run failed, see $(DATASHEET)/pnoise.log"
+	$(PYTHON) doc/datasheet_data.py noise $(DATASHEET)/pnoise/spec/pnoise/tt_iref_tol_1.0_iset_2.0_vdd_1.2
+
 # one step at a time, so that no more than DATASHEET_JOBS cores are busy
 datasheet-data:
 	$(MAKE) mismatch
 	$(MAKE) datasheet-points
 	$(MAKE) datasheet-model
+	$(MAKE) datasheet-noise
 
 # plots from doc/data alone
 plots:
