@@ -3,24 +3,25 @@
 .subckt vco_core TP TN VS VBP VSS
 
 * nmos pair, dc cross-coupled
-* 0.5 mA each at gm/ID 12.6, L 0.13: 10.4 uA/um (gmid_nmos_tt). 4 fingers of
-* 12 um: 54 Ohm of 7 Ohm/sq gate poly, about 1% of the tank loss.
-xmn1 TP TN VSS VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
-xmn2 TN TP VSS VSS sg13_lv_nmos w=48u l=0.13u ng=4 as=12.24p ad=8.16p ps=74.04u pd=49.36u
+* L 0.2 for gate area, since the NMOS flicker leads once the PMOS is long. 4 fingers
+* of 18 um, as many as before, so the extracted tank costs no more time points.
+xmn1 TP TN VSS VSS sg13_lv_nmos w=72u l=0.2u ng=4 as=18.36p ad=12.24p ps=110.04u pd=73.36u
+xmn2 TN TP VSS VSS sg13_lv_nmos w=72u l=0.2u ng=4 as=18.36p ad=12.24p ps=110.04u pd=73.36u
 
 * pmos pair, well at VS
-* 0.5 mA each at gm/ID 12.8, L 0.13: 5.4 uA/um (gmid_pmos_tt). 10 fingers
-* of 9.2 um: 17 Ohm of gate poly, about 1% of the tank loss.
-xmp1 TP GP1 VS VS sg13_lv_pmos w=92u l=0.13u ng=10 as=18.77p ad=15.64p ps=114.5u pd=95.4u
-xmp2 TN GP2 VS VS sg13_lv_pmos w=92u l=0.13u ng=10 as=18.77p ad=15.64p ps=114.5u pd=95.4u
+* L 0.39 cuts the PMOS flicker about sixfold against L 0.13, and the wider
+* channel keeps the amplitude at ss_hot. 10 fingers of 13.8 um.
+xmp1 TP GP1 VS VS sg13_lv_pmos w=138u l=0.39u ng=10 as=28.15p ad=23.46p ps=169.68u pd=141.4u
+xmp2 TN GP2 VS VS sg13_lv_pmos w=138u l=0.39u ng=10 as=28.15p ad=23.46p ps=169.68u pd=141.4u
 
 * pmos gate coupling, bottom plate on the gate side
-* 570 fF, 5x the 109 fF gate (1.19 fF/um, gmid_pmos_tt), so the pmos keeps 5/6 of its gm
-xcc1 TN GP1 cap_cmim w=19.5u l=19.5u
-xcc2 TP GP2 cap_cmim w=19.5u l=19.5u
+* 1.63 pF, so the larger gate keeps most of the swing
+xcc1 TN GP1 cap_cmim w=33u l=33u
+xcc2 TP GP2 cap_cmim w=33u l=33u
 
 * gate bias at VBP
-* 20 kOhm: corner 14 MHz with the coupling cap, 1% of the tank loss
-xrb1 GP1 VBP VSS rppd w=0.5u l=38u
-xrb2 GP2 VBP VSS rppd w=0.5u l=38u
+* 10 kOhm: corner near 10 MHz with the coupling cap, and half the 4kTR that the
+* PMOS gates see at 1 MHz against 20 kOhm
+xrb1 GP1 VBP VSS rppd w=0.5u l=19u
+xrb2 GP2 VBP VSS rppd w=0.5u l=19u
 .ends vco_core
