@@ -23,11 +23,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # device at one pitch has a common centroid, so two inner PMOS dummies shift
 # the outer pairs by a finger. Mirrored, the PMOS row is itself with A and B
 # swapped.
-NMOS = {"finger": 18.0, "l": 0.2, "fingers": "-AABB-BBAA-"}                 # xmn1 xmn2
+NMOS = {"finger": 24.0, "l": 0.3, "fingers": "-AABB-BBAA-"}                 # xmn1 xmn2
 PMOS = {"finger": 13.8, "l": 0.39, "fingers": "-AABBBB-AAAABBBB-AAAABB-"}     # xmp1 xmp2
-VARACTOR = {"finger": 10.0, "l": 0.5, "fingers": "A" * 17, "ends": 2}     # xmv1 xmv2
+VARACTOR = {"finger": 10.0, "l": 0.5, "fingers": "A" * 15, "ends": 2}     # xmv1 xmv2
 CORE_CAP, VAR_CAP = 33.0, 60.0                                            # xcc1 xcc2, xcv1 xcv2
-CORE_RES, VAR_RES = (0.5, 19.0), (0.5, 9.5)                               # xrb1 xrb2, xrv1 xrv2
+CORE_RES, VAR_RES = (0.5, 6.3), (0.5, 4.8)                               # xrb1 xrb2, xrv1 xrv2
 
 # core and varactor placement
 RUN = (4.0, 20.0)          # TP and TN on TopMetal2, inner and outer |x|
@@ -50,7 +50,7 @@ BIAS_VIA = 1.6             # VBP and VBV up to Metal3, clear of the VSS line
 PIN_LENGTH = 2.0           # pins at the cell edge
 
 # bank: unit array, in um from the bank's top edge on the axis
-UNIT_CAP, FIXED_CAP, DECOUPLING_CAP = 6.6, 4.94, 20.0     # xca xcb, xcfp xcfn, xcm
+UNIT_CAP, FIXED_CAP, DECOUPLING_CAP = 6.6, 2.6, 20.0     # xca xcb, xcfp xcfn, xcm
 DIVIDER = (10.0, 15.0)     # rhigh lengths of xrm1 (VDD to VMID) and xrm2 (VMID to VSS)
 PITCH = 9.0                # unit slots, both ways
 CHANNEL = 7.0              # axis to the first unit column

@@ -39,8 +39,8 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * 73 fF, what the core's larger devices left of the old 0.34 pF, keeps band 8 near its
 * frequency and the calibrated codes near the middle. Two halves face
 * opposite ways, so each side carries one bottom plate.
-xcfp TP TN cap_cmim w=4.94u l=4.94u
-xcfn TN TP cap_cmim w=4.94u l=4.94u
+xcfp TP TN cap_cmim w=2.6u l=2.6u
+xcfn TN TP cap_cmim w=2.6u l=2.6u
 
 * mid-rail for off switch nodes, at 0.6 VDD
 * 0.6 VDD gives the bias PMOS 0.65 V of V_SG at ss_cold, where 0.5 VDD left it

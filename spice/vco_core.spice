@@ -5,8 +5,8 @@
 * nmos pair, dc cross-coupled
 * L 0.2 for gate area, since the NMOS flicker leads once the PMOS is long. 4 fingers
 * of 18 um, as many as before, so the extracted tank costs no more time points.
-xmn1 TP TN VSS VSS sg13_lv_nmos w=72u l=0.2u ng=4 as=18.36p ad=12.24p ps=110.04u pd=73.36u
-xmn2 TN TP VSS VSS sg13_lv_nmos w=72u l=0.2u ng=4 as=18.36p ad=12.24p ps=110.04u pd=73.36u
+xmn1 TP TN VSS VSS sg13_lv_nmos w=96u l=0.3u ng=4 as=24.48p ad=16.32p ps=146.04u pd=97.36u
+xmn2 TN TP VSS VSS sg13_lv_nmos w=96u l=0.3u ng=4 as=24.48p ad=16.32p ps=146.04u pd=97.36u
 
 * pmos pair, well at VS
 * L 0.39 cuts the PMOS flicker about sixfold against L 0.13, and the wider
@@ -22,6 +22,6 @@ xcc2 TP GP2 cap_cmim w=33u l=33u
 * gate bias at VBP
 * 10 kOhm: corner near 10 MHz with the coupling cap, and half the 4kTR that the
 * PMOS gates see at 1 MHz against 20 kOhm
-xrb1 GP1 VBP VSS rppd w=0.5u l=19u
-xrb2 GP2 VBP VSS rppd w=0.5u l=19u
+xrb1 GP1 VBP VSS rppd w=0.5u l=6.3u
+xrb2 GP2 VBP VSS rppd w=0.5u l=6.3u
 .ends vco_core
