@@ -27,7 +27,7 @@ NMOS = {"finger": 24.0, "l": 0.3, "fingers": "-AABB-BBAA-"}                 # xm
 PMOS = {"finger": 13.8, "l": 0.39, "fingers": "-AABBBB-AAAABBBB-AAAABB-"}     # xmp1 xmp2
 VARACTOR = {"finger": 10.0, "l": 0.5, "fingers": "A" * 15, "ends": 2}     # xmv1 xmv2
 CORE_CAP, VAR_CAP = 33.0, 60.0                                            # xcc1 xcc2, xcv1 xcv2
-CORE_RES, VAR_RES = (0.5, 6.3), (0.5, 4.8)                               # xrb1 xrb2, xrv1 xrv2
+CORE_RES, VAR_RES = (0.5, 19.0), (0.5, 9.5)                               # xrb1 xrb2, xrv1 xrv2
 
 # core and varactor placement
 RUN = (4.0, 20.0)          # TP and TN on TopMetal2, inner and outer |x|

@@ -36,7 +36,7 @@ xp3 OFF G VMID VMID sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 .subckt vco_bank TP TN B0 B1 B2 B3 VDD VSS
 
 * fixed part
-* 73 fF, what the core's larger devices left of the old 0.34 pF, keeps band 8 near its
+* 20 fF, what the larger core left of the old 0.34 pF, keeps band 8 near its
 * frequency and the calibrated codes near the middle. Two halves face
 * opposite ways, so each side carries one bottom plate.
 xcfp TP TN cap_cmim w=2.6u l=2.6u

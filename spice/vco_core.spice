@@ -3,8 +3,8 @@
 .subckt vco_core TP TN VS VBP VSS
 
 * nmos pair, dc cross-coupled
-* L 0.2 for gate area, since the NMOS flicker leads once the PMOS is long. 4 fingers
-* of 18 um, as many as before, so the extracted tank costs no more time points.
+* L 0.3 for gate area, since the NMOS flicker leads once the PMOS is long. 4 fingers
+* of 24 um, as many as before, so the extracted tank costs no more time points.
 xmn1 TP TN VSS VSS sg13_lv_nmos w=96u l=0.3u ng=4 as=24.48p ad=16.32p ps=146.04u pd=97.36u
 xmn2 TN TP VSS VSS sg13_lv_nmos w=96u l=0.3u ng=4 as=24.48p ad=16.32p ps=146.04u pd=97.36u
 
@@ -20,8 +20,10 @@ xcc1 TN GP1 cap_cmim w=33u l=33u
 xcc2 TP GP2 cap_cmim w=33u l=33u
 
 * gate bias at VBP
-* 10 kOhm: corner near 10 MHz with the coupling cap, and half the 4kTR that the
-* PMOS gates see at 1 MHz against 20 kOhm
-xrb1 GP1 VBP VSS rppd w=0.5u l=6.3u
-xrb2 GP2 VBP VSS rppd w=0.5u l=6.3u
+* 10 kOhm. Below the 7 MHz corner with the coupling cap each gate carries the
+* resistor's whole 4kTR, and the long PMOS makes f follow the gates' common mode
+* at some 210 MHz/V. A smaller resistor is quieter, but its load cost ISET 0 its
+* amplitude at ss_hot (0.379 V at 3.3 kOhm with the varactors' at 2.5 kOhm).
+xrb1 GP1 VBP VSS rppd w=0.5u l=19u
+xrb2 GP2 VBP VSS rppd w=0.5u l=19u
 .ends vco_core
