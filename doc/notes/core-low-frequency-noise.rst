@@ -146,11 +146,16 @@ span_up_iref_high                             ss_cold, IREF 1.05   94 MHz      8
 first_window_drift                            ss_cold, IREF 1.05               0.68 MHz    (same run)
 band_low_edge_ff_hot_low_supply, f_lo         ff_hot 1.08 V, 0.95  2.377 GHz   2.3897 GHz  471 s
 span_down_net_ff_hot_low_supply               ff_hot 1.08 V, 0.95  83 MHz      70.3 MHz    (same run)
+span_up_iset0, band 7                         ss_cold, IREF 1.05   91.98 MHz   83.5 MHz    328 s in 4
+span_up_iset3, band 6                         ss_cold, IREF 1.05   96.26 MHz   82.7 MHz    (same runs)
+span_down_net_iset0, band 8                   ff_hot 1.08 V, 0.95  79.62 MHz   63.2 MHz    312 s in 4
+span_down_net_iset3, band 8                   ff_hot 1.08 V, 0.95  80.84 MHz   63.6 MHz    (same runs)
 ============================================  ===================  ==========  ==========  ============
 
-Every row holds. The largest losses of margin are the ISET 0 amplitude at
-ss_hot (4 mV left) and the lowest frequency at ff_hot with 1.08 V and IREF
-5% low (10 MHz left). The larger devices' capacitance follows the process
+The span rows' before figures are from ``span-bench.rst``. Every row holds. The largest losses of margin are the ISET 0 amplitude at
+ss_hot (4 mV left), the span bench's tuning below f(0.6 V) at ff_hot with
+1.08 V and IREF 5% low (3 MHz left), which the shorter varactor costs, and
+the lowest frequency there (10 MHz left). The larger devices' capacitance follows the process
 where the MIM did not, so the band that calibration lands spreads further
 over the corners: band 7 at tt, 8 at ss_cold with IREF 5% high and 5 at
 ff_hot with 1.08 V and IREF 5% low (ISET 2). The span rows that fix a band
