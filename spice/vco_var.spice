@@ -3,13 +3,15 @@
 .subckt vco_var TP TN VCTRL VBV VSS
 
 * varactors, source, drain and well at VCTRL
-* 1.04 pF inverted, 0.30 pF depleted at tt (6.2 fF/um at L 0.5). The worst
-* corner, ff_hot at 1.08 V, keeps some 70 MHz below f(0.6 V) after one band step.
+* 0.93 pF inverted, 0.26 pF depleted at tt (6.2 fF/um at L 0.5). 15 fingers
+* rather than 17 take KVCO down by the spans' margin, since every bias path to the
+* gates scales with its square. The worst corner, ff_hot at 1.08 V with IREF 5%
+* low, keeps some 70 MHz below f(0.6 V) after one band step.
 * 10 um fingers with each gate contacted at both ends: the gate's 7 Ohm/sq poly
 * gives 0.7 Ohm and a Q near 90 at 2.44 GHz, as 5 um fingers contacted at one end
 * would, in half as many fingers.
-xmv1 VCTRL GV1 VCTRL VCTRL sg13_lv_pmos w=170u l=0.5u ng=17 as=30.6p ad=30.6p ps=186.12u pd=186.12u
-xmv2 VCTRL GV2 VCTRL VCTRL sg13_lv_pmos w=170u l=0.5u ng=17 as=30.6p ad=30.6p ps=186.12u pd=186.12u
+xmv1 VCTRL GV1 VCTRL VCTRL sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.44u pd=165.44u
+xmv2 VCTRL GV2 VCTRL VCTRL sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.44u pd=165.44u
 
 * gate coupling, bottom plate on the gate side
 * 5.4 pF, 5x the largest varactor capacitance
