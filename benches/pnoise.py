@@ -26,12 +26,14 @@ DEFAULT_TEMPERATURES = (-40.0, 85.0)
 CARRIER_WINDOW_S = (220e-9, 250e-9)
 STEP_PS = 30
 
-# Steps of the sensitivity run, each held for DWELL_S and read after SETTLE_S
+# Steps of the sensitivity run, each held for DWELL_S and read after SETTLE_S.
+# The redrawn core's frequency follows a step more slowly than its gates do,
+# and 30 ns holds read its VBV gain a fifth of the settled one.
 STEPS = {"vbv": 5e-3, "vbp": 10e-3, "tail": 25e-6, "supply": 30e-3}
 STATES = (("vbv", 1), ("vbv", -1), ("vbp", 1), ("vbp", -1), ("tail", 1), ("tail", -1),
           ("supply", 1), ("supply", -1), (None, 0))
-DWELL_S = 30e-9
-SETTLE_S = 15e-9
+DWELL_S = 60e-9
+SETTLE_S = 40e-9
 EDGE_S = 0.5e-9
 
 GATES = {"varactor": ("VBV", "xvar_gv"), "pmos": ("VBP", "xcore_gp")}
