@@ -52,8 +52,10 @@ xrf DB GT VSS rhigh w=0.5u l=169u
 xcg GT VDD cap_cmim w=132u l=132u
 
 * filter bypass
-xnbg DB BYP GT VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=11.36u pd=5.68u
-xpbg DB BYPB GT VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=19.36u pd=10.72u
+* Both sides sit mid-rail, where a small switch is too weak at ss_cold to
+* slew 40 pF. The halves inject opposite charges at release.
+xnbg DB BYP GT VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.65p ad=6.8p ps=46.08u pd=38.88u
+xpbg DB BYPB GT VDD sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=114.8u pd=109.36u
 
 * off, gate line at VDD
 xpgt GT EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -118,9 +120,9 @@ xmp VBR GT VDD VDD sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=3.74p ps=45.36u pd=2
 xrp VBR VSS VSS rppd w=0.5u l=19u
 xcp VBR VSS cap_cmim w=20u l=20u
 
-* VBP filter, 1 MOhm into 5 pF, 32 kHz
-xrpf VBR VBP VSS rhigh w=0.5u l=338u
-xcpf VBP VSS cap_cmim w=57.7u l=57.7u
+* VBP filter, 2 MOhm into 2 pF, 40 kHz
+xrpf VBR VBP VSS rhigh w=0.5u l=676u
+xcpf VBP VSS cap_cmim w=36.5u l=36.5u
 xnbp VBR BYP VBP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VBV reference: 300 uA into 3.7 kOhm and the replica, 0.75 V at tt
@@ -139,9 +141,9 @@ xmr VBF VBF VREF VREF sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd
 xrv VBF VSS VSS rppd w=0.5u l=5.3u
 xcv VBF VSS cap_cmim w=20u l=20u
 
-* VBV filter, 1 MOhm into 20 pF, 8 kHz
-xrvf VBF VBV VSS rhigh w=0.5u l=338u
-xcvf VBV VSS cap_cmim w=115.5u l=115.5u
+* VBV filter, 2 MOhm into 5 pF and the varactor gates' 11 pF, 5 kHz
+xrvf VBF VBV VSS rhigh w=0.5u l=676u
+xcvf VBV VSS cap_cmim w=57.7u l=57.7u
 xnbv VBF BYP VBV VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=11.36u pd=5.68u
 
 * tank supply header, for the bank's drivers and mid-rail, off with EN
