@@ -49,7 +49,15 @@ xpbi BYP BYPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * resistor carries only the gates' tunnelling current, about 2 nA, so GT sits
 * 1 mV from DB. A MOS cap here would add its own tunnelling to that.
 xrf DB GT VSS rhigh w=0.5u l=169u
-xcg GT VDD cap_cmim w=132u l=132u
+xcg GT VDD cap_cmim w=104u l=104u
+
+* wake-up charge
+* The other 8 pF of the filter hangs from GP, which rests at VDD while off and
+* drops to VSS with EN, so GT falls some 0.3 V at once. The booster then slews
+* only the rest, and the drop stays short of the V_SG at ff_hot.
+xcgp GT GP cap_cmim w=73u l=73u
+xngp GP EN VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.1p ad=3.4p ps=32.04u pd=21.36u
+xpgp GP EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * filter bypass
 * Both sides sit mid-rail, where a small switch is too weak at ss_cold to
@@ -118,7 +126,6 @@ xmb IBN GT VDD VDD sg13_lv_pmos w=80u l=1u ng=8 as=17p ad=13.6p ps=103.4u pd=82.
 * VBP: 25 uA into 10 kOhm and the resistor's heads, 0.27 V at tt
 xmp VBR GT VDD VDD sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=3.74p ps=45.36u pd=22.68u
 xrp VBR VSS VSS rppd w=0.5u l=19u
-xcp VBR VSS cap_cmim w=20u l=20u
 
 * VBP filter, 2 MOhm into 2 pF, 40 kHz
 xrpf VBR VBP VSS rhigh w=0.5u l=676u
