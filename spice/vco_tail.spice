@@ -30,10 +30,11 @@ xnb DB NR VSS VSS sg13_lv_nmos w=93u l=2u ng=20 as=16.6p ad=15.81p ps=107.6u pd=
 xmdb DB DB VDD VDD sg13_lv_pmos w=400u l=1u ng=40 as=71.4p ad=68p ps=434.28u pd=413.6u
 
 * bypass pulse
-* BYP is high from EN until ED, charged from EN through 1 MOhm into 290 fF,
-* crosses the inverter's threshold some 200 ns later. ED follows EN rather
-* than ENB so that a part whose EN rises with the supply gets its pulse too.
-xrd EN ED VSS rhigh w=0.5u l=338u
+* BYP is high from EN until ED, charged from EN through 1.5 MOhm into 290 fF,
+* crosses the inverter's threshold, some 400 ns at tt and 600 ns at ss_cold,
+* by when VBV has settled into its 31 pF. ED follows EN rather than ENB so that
+* a part whose EN rises with the supply gets its pulse too.
+xrd EN ED VSS rhigh w=0.5u l=507u
 xcd ED VSS cap_cmim w=14u l=14u
 xnd EDB ED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpd EDB ED VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -61,9 +62,10 @@ xpgp GP EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * filter bypass
 * Both sides sit mid-rail, where a small switch is too weak at ss_cold to
-* slew 40 pF. The halves inject opposite charges at release.
-xnbg DB BYP GT VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=7.65p ad=6.8p ps=46.08u pd=38.88u
-xpbg DB BYPB GT VDD sg13_lv_pmos w=100u l=0.13u ng=20 as=18.7p ad=17p ps=114.8u pd=109.36u
+* slew 40 pF. The halves are of one width so that their overlap charges
+* cancel at release, since GT moves VBV three times over through VREF.
+xnbg DB BYP GT VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=13.6p ps=88.16u pd=82.88u
+xpbg DB BYPB GT VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=14.45p ad=13.6p ps=88.16u pd=82.88u
 
 * off, gate line at VDD
 xpgt GT EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -148,9 +150,13 @@ xmr VBF VBF VREF VREF sg13_lv_pmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd
 xrv VBF VSS VSS rppd w=0.5u l=5.3u
 xcv VBF VSS cap_cmim w=20u l=20u
 
-* VBV filter, 2 MOhm into 5 pF and the varactor gates' 11 pF, 5 kHz
-xrvf VBF VBV VSS rhigh w=0.5u l=676u
-xcvf VBV VSS cap_cmim w=57.7u l=57.7u
+* VBV filter, 100 kOhm into 20 pF and the varactor gates' 11 pF, 50 kHz
+* The tank's swing drives some 30 nA of tunnelling current out of the
+* varactor gates, and that current flows through this resistor. 2 MOhm left
+* VBV 60 mV low and drifting through the calibration, so the resistor stays
+* small and the cap carries the filtering.
+xrvf VBF VBV VSS rhigh w=0.5u l=33.8u
+xcvf VBV VSS cap_cmim w=115.5u l=115.5u
 xnbv VBF BYP VBV VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=11.36u pd=5.68u
 
 * tank supply header, for the bank's drivers and mid-rail, off with EN
