@@ -29,14 +29,13 @@ mirror was trimmed to 242 um so that VBV stays within 2 mV of its old value.
 
 VBV and VBP get their own filters at the tank's pins:
 
-=====  ======================  ===========================================
-pin    filter                  notes
-=====  ======================  ===========================================
-GT     500 kOhm, 24 pF + gates only the gates' tunnelling current flows, GT
-                               sits 1 mV above DB
-VBV    100 kOhm, 20 pF         plus the varactor gates' 11 pF, about 50 kHz
-VBP    2 MOhm, 2 pF            plus the core's gate network, about 25 kHz
-=====  ======================  ===========================================
+=====  ========================  ============================================
+pin    filter                    notes
+=====  ========================  ============================================
+GT     500 kOhm, 24 pF + gates   about 9 kHz, GT sits 1 mV above DB
+VBV    100 kOhm, 20 pF           plus the varactor gates' 11 pF, about 50 kHz
+VBP    2 MOhm, 2 pF              plus the core's gate network, about 25 kHz
+=====  ========================  ============================================
 
 The VBV resistor is small because the varactor gates pass a DC current (see
 vbv-filter-gate-current.rst).
