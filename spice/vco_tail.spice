@@ -46,9 +46,9 @@ xnbi BYP BYPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xpbi BYP BYPB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tail gate filter
-* 500 kOhm of rhigh into 26 pF of MIM and the mirror gates, some 8 kHz. The
-* resistor carries only the gates' tunnelling current, about 2 nA, so GT sits
-* 1 mV from DB. A MOS cap here would add its own tunnelling to that.
+* 500 kOhm of rhigh into 16 pF of MIM here, 8 pF below and the mirror gates,
+* some 9 kHz. The resistor carries only the gates' tunnelling current, about
+* 2 nA, so GT sits 1 mV from DB. A MOS cap here would add its own tunnelling.
 xrf DB GT VSS rhigh w=0.5u l=169u
 xcg GT VDD cap_cmim w=104u l=104u
 
@@ -107,7 +107,7 @@ xns3 GT ON3 G3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=
 xps3 GT OFF3 G3 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xpu3 G3 ON3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* core tail, segments of 10 um units: 22, 24, 25 and 29 units for codes 0 to 3
+* core tail, segments of 40 um units at L 1: 22, 24, 25 and 29 units for codes 0 to 3
 * V_SD,sat about 2/(gm/ID) = 0.2 V, which the slow cold stack can spare at code 2
 * 22 units, the least for 0.4 V at ss_hot with IREF 5% low (0.417 V, 21 read 0.393 V)
 xmt0 VS GT VDD VDD sg13_lv_pmos w=880u l=1u ng=88 as=153p ad=149.6p ps=930.6u pd=909.92u
@@ -129,15 +129,15 @@ xmb IBN GT VDD VDD sg13_lv_pmos w=80u l=1u ng=8 as=17p ad=13.6p ps=103.4u pd=82.
 xmp VBR GT VDD VDD sg13_lv_pmos w=22u l=1u ng=2 as=7.48p ad=3.74p ps=45.36u pd=22.68u
 xrp VBR VSS VSS rppd w=0.5u l=19u
 
-* VBP filter, 2 MOhm into 2 pF, 40 kHz
+* VBP filter, 2 MOhm into 2 pF and the core's gate network, some 25 kHz
 xrpf VBR VBP VSS rhigh w=0.5u l=676u
 xcpf VBP VSS cap_cmim w=36.5u l=36.5u
 xnbp VBR BYP VBP VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * VBV reference: 300 uA into 3.7 kOhm and the replica, 0.75 V at tt
 * IREF is a bandgap voltage over rppd, so VREF is a ratio of rppd resistors and
-* holds over the corners. Low resistance so that VBV recovers within some 30 ns
-* when the varactor gates push charge into it at start-up or on a control step.
+* holds over the corners. Low resistance so that VBF charges the VBV filter
+* quickly while the bypass is on.
 xmv VREF GT VDD VDD sg13_lv_pmos w=242u l=1u ng=22 as=44.51p ad=41.14p ps=270.2u pd=249.6u
 xrr VREF VSS VSS rppd w=0.5u l=6.9u
 xcr VREF VSS cap_cmim w=20u l=20u
@@ -151,10 +151,10 @@ xrv VBF VSS VSS rppd w=0.5u l=5.3u
 xcv VBF VSS cap_cmim w=20u l=20u
 
 * VBV filter, 100 kOhm into 20 pF and the varactor gates' 11 pF, 50 kHz
-* The tank's swing drives some 30 nA of tunnelling current out of the
-* varactor gates, and that current flows through this resistor. 2 MOhm left
-* VBV 60 mV low and drifting through the calibration, so the resistor stays
-* small and the cap carries the filtering.
+* The tank's swing drives 20 to 70 nA of DC current out of the varactor
+* gates, and that current flows through this resistor. 2 MOhm left VBV 60 mV
+* low and drifting through the calibration, so the resistor stays small and
+* the cap does the filtering.
 xrvf VBF VBV VSS rhigh w=0.5u l=33.8u
 xcvf VBV VSS cap_cmim w=115.5u l=115.5u
 xnbv VBF BYP VBV VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=11.36u pd=5.68u
@@ -163,8 +163,9 @@ xnbv VBF BYP VBV VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=11.36u 
 xmh VDDT ENB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
 
 * wire load, estimated until drawn
-* The filter cap's bottom plate sits on VDD. The decoupling caps keep theirs
-* on VSS, where the plate's load to substrate is shorted.
-xwcf VDD VSS cparasitic c=27f
+* The bottom plates of xcg and xcgp sit on VDD and GP. The other caps keep
+* theirs on VSS, where the plate's load to substrate is shorted.
+xwcg VDD VSS cparasitic c=430f
+xwgp GP VSS cparasitic c=216f
 xws VS VSS cparasitic c=20f
 .ends vco_tail
