@@ -160,6 +160,10 @@ supply i_ma                            tt        2.476        3.028
 startup t90_ns                         tt        6.35         6.36
 =====================================  ========  ===========  ==========
 
+The bottom-plate loads of xcg and xcgp were added afterwards (commit
+fd7be2f). The pdown bench at ss_cold then read the same 72.6 ns and
+0.742 V.
+
 The span above f(0.6 V) loses 6.6 MHz at ss_cold. A control step pushes
 charge from the varactors into VBV, which now holds it in its 31 pF for
 microseconds rather than some 30 ns, so part of each step is taken back.
