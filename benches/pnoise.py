@@ -17,7 +17,7 @@ BOLTZMANN = 1.380649e-23
 OFFSET_HZ = 1e6
 OFFSETS_HZ = (1e4, 1e5, 1e6, 1e7)
 BAND = 8
-DEFAULT_TEMPERATURES = (-40.0, 85.0)
+DEFAULT_TEMPERATURES = (-40.0, 27.0, 85.0)
 
 # The tank's common mode drops about 0.1 V as it starts, and the varactor
 # gates take some 100 ns to recover from it, so the carrier is read only
@@ -130,7 +130,7 @@ PATHS = ("vbv", "vbp", "it", "vg", "vp", "ir")
 CARRIER_DECK = """* pnoise: band {band} at 0.6 V, {temperature} C, {corner}
 {circuit}
 {solver}
-vsup SUP 0 {vdd}
+vsup SUP 0 pwl(0 0 20n {vdd})
 rsup SUP VDD 0.2
 vctl CTL 0 0.6
 rctl CTL VCTRL 1k
@@ -541,12 +541,16 @@ def main():
     }
 
     # drift over temperature, in the default setting only
+    # These runs power up from zero, because at -40 C the operating point of
+    # the filtered bias with EN high did not converge. The bypass is still on
+    # in the carrier window, where VBV sits within 0.5 mV of its filtered value.
     if float(os.environ.get("SIGNOFF_ISET", measure.DEFAULT_SETTING)) == measure.DEFAULT_SETTING:
-        readings_t = {temperature_c: carrier}
+        readings_t = {}
+        powered = {**settings, "reference": measure.reference(ramp_s=20e-9)}
         for temperature in DEFAULT_TEMPERATURES:
             name = f"carrier_{temperature:+.0f}".replace("+", "p").replace("-", "m")
             readings_t[temperature] = carrier_at(folder, name, CARRIER_DECK.format(
-                circuit=CIRCUIT.format(bits=bits(BAND), **settings), temperature=f"{temperature:g}", name=name,
+                circuit=CIRCUIT.format(bits=bits(BAND), **powered), temperature=f"{temperature:g}", name=name,
                 step=f"{step:g}p", stop=f"{CARRIER_WINDOW_S[1] * 1e9:g}n",
                 save=f"{CARRIER_WINDOW_S[0] * 1e9 - 10:g}n", **common))
         temperatures = sorted(readings_t)

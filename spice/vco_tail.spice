@@ -67,8 +67,8 @@ xpgp GP EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xnbg DB BYP GT VSS sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=13.6p ps=88.16u pd=82.88u
 xpbg DB BYPB GT VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=14.45p ad=13.6p ps=88.16u pd=82.88u
 
-* off, gate line at VDD
-xpgt GT EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* off, gate line at VDD, long for its leakage into the filtered line
+xpgt GT EN VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * setting decode
 * ON1 for codes 1 to 3, ON2 for codes 2 and 3, ON3 for code 3
@@ -92,19 +92,20 @@ xni3 ON3 OFF3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xpi3 ON3 OFF3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * segment gate switches
-* An off segment's gate is held at VDD. The gates draw no current, so the
-* switches move no operating point and their size sets only a time constant
-* of a few ns.
-xns1 GT ON1 G1 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xps1 GT OFF1 G1 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* An off segment's gate is held at VDD, and its switch leaks from there into
+* the filtered gate line. At L 0.13 the three off switches of code 0 raised
+* GT 17 mV above DB at ff_hot and 1.08 V, and the tail lost 17% of its
+* current. L 0.5 leaves 4 mV.
+xns1 GT ON1 G1 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xps1 GT OFF1 G1 VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xpu1 G1 ON1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xns2 GT ON2 G2 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xps2 GT OFF2 G2 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xns2 GT ON2 G2 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xps2 GT OFF2 G2 VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xpu2 G2 ON2 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xns3 GT ON3 G3 VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
-xps3 GT OFF3 G3 VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+xns3 GT ON3 G3 VSS sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+xps3 GT OFF3 G3 VDD sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xpu3 G3 ON3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * core tail, segments of 40 um units at L 1: 22, 24, 25 and 29 units for codes 0 to 3
