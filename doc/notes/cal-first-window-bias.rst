@@ -33,5 +33,6 @@ Fix: the filter resistor is 5 kOhm (rppd 0.5 x 9.5 um). Every bias is within
 The cal bench now reads code 8 again by hand after done and prints
 ``first_window_drift_mhz``, which the project's row ``first_window_drift``
 holds within 2 MHz at tt and ss_cold. The filter's pole moves from 2 to
-6 MHz, which is above the 1 MHz offset, so the phase-noise estimate does not
-depend on it.
+6 MHz, above the 1 MHz offset, so at 1 MHz the tail and VBV carry the diode's
+noise unfiltered. The pnoise bench's whole estimate counts that noise
+(doc/notes/phase-noise-estimate.rst), and it stands open as DR18.

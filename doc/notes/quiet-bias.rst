@@ -1,6 +1,11 @@
 A quiet bias for the tail, VBV and VBP
 ======================================
 
+This design was built and run on the first tank but is not in the product.
+On the redrawn core it failed the wake-up's settling at ss_cold, and
+doc/notes/quiet-bias-not-adopted.rst gives the runs. The netlist is
+spice/vco_tail.spice at commit 34799d0.
+
 vco_tail used to hand the reference diode's noise straight to the tank. The
 gate line (GT) was filtered at 6 MHz, above the 1 MHz offset, and VBV and VBP
 were copies of GT through small mirrors into rppd. At tt, code 2, band 8 and
