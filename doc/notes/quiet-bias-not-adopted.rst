@@ -4,7 +4,7 @@ The filtered bias on the redrawn core
 The filtered bias of doc/notes/quiet-bias.rst met its noise targets, and on
 the redrawn core it brought the whole phase-noise estimate from -95.6 to
 -109.44 dBc/Hz at tt (pnoise, extracted tank, ISET code 2, the filtered bias
-at 34799d0). It did not hold the other rows once it met the redrawn core, and
+as merged at db9e238, run with the bench of 34799d0). It did not hold the other rows once it met the redrawn core, and
 time ran out before it did, so the product keeps the unfiltered vco_tail of
 8cd5137. DR18 stays open.
 
