@@ -292,6 +292,52 @@ prescaler as schematics with estimated wire loads.
        -104.8 dBc/Hz on the schematic. The stretch stays open in
        signoff/pending.
      - pnoise prints ``gate_bias_share_pct`` and ``gate_bias_to_white``.
+   * - DR18
+     - Bias noise reached the frequency through VBV and the tail. VBV carried
+       70 nV/rtHz at 1 MHz, which with KVCO near 400 MHz/V gives some
+       -93 dBc/Hz alone, and the gate line's 6 MHz filter was above the
+       offset of use.
+     - serious
+     - Not fixed. A filtered bias (GT, VBV and VBP filtered at some 10 to
+       50 kHz, long-channel mirrors, a tenfold reference and a bypass pulse
+       after EN) met its noise targets and read -109.44 dBc/Hz for the whole
+       estimate on the redrawn core. On that core it failed the wake-up's
+       settling at ss_cold, and its off segment switches leaked into the
+       filtered gate line at ff_hot. The product keeps the unfiltered bias.
+     - ``doc/notes/quiet-bias.rst`` and
+       ``doc/notes/quiet-bias-not-adopted.rst`` (the runs that failed and
+       their causes). DR18 stands open in signoff/pending.
+   * - DR19
+     - The phase-noise estimate read only the core's Leeson term, from a
+       differential .noise, which can't see common-mode bias noise.
+     - serious
+     - pnoise prints the core's term as ``core_dbc`` and adds every
+       low-frequency path. The gains on VBV, VBP, the tail current and the
+       supply come from one transient with each source stepped both ways and
+       the frequency read from zero crossings. The frequency noise comes from
+       a .noise whose output sums the varactor gates, the PMOS gates and the
+       tail current with those gains, so every source counts once with its
+       signs, the tank's own gate resistors included. ``l1m_dbc`` is the sum,
+       and the bench prints each path's gain, density and term, the device
+       shares and the IREF term. The core's white term was checked against
+       the impulse sensitivity function.
+     - ``doc/notes/phase-noise-estimate.rst``,
+       ``doc/notes/pnoise-step-dwell.rst``, ``doc/notes/isf-check.rst``
+       (0.3 dB between the two white terms on the first core),
+       ``tests/test_pnoise.py`` and ``tests/test_isf_check.py``, and the
+       stretch rows. At e7a5f51 the whole estimate reads -95.64 dBc/Hz at tt
+       against -111.87 for the core's term alone.
+   * - DR21
+     - The band's movement after calibration with supply, reference and
+       temperature was not stated.
+     - moderate
+     - pnoise prints df/dVDD and df/dIREF at the fixed code from the gains
+       and the bias's DC transfers, and f at band 8 and 0.6 V at -40, 27 and
+       85 C (tt process). The datasheet states them with the temperature
+       change after calibration that uses up the span margin.
+     - ``doc/notes/phase-noise-estimate.rst`` (the pushing checked against
+       carriers at the supply and IREF ends) and the datasheet's section on
+       drift after calibration.
    * - DR20
      - The tail settings were not judged where they bind. The headroom rows of
        codes 0 and 1 read band 15, though the headroom binds in band 0, some
@@ -323,6 +369,4 @@ first landing, and DR12 to DR17 from a review of the signed-off VCO, whose
 cases were checked against the files and, where a row says so, by a run of
 the landed benches with one change. MD1 to MD3 were met while building the
 power-down and the tail setting. DR18 to DR21 came from a review of the
-landed modes. DR20 is covered above, and DR18, DR19 and DR21, which concern
-the phase noise from the bias and the band's movement after calibration,
-stand in signoff/pending until they are built.
+landed modes. DR18 stands open in signoff/pending.
