@@ -24,7 +24,7 @@ The analog top level is the subcircuit `vco` in `spice/vco.spice`.
 | VDD, VSS | supply | 1.08 to 1.32 V, substrate at VSS |
 | EN | in | enable, active high, a logic level on VDD. Low turns the VCO off |
 | ISET1, ISET0 | in | tail current setting, static while EN is high, logic levels on VDD. Code 2 (ISET1 high) is the default |
-| IREF | in | reference current into the IP, 50 uA at tt within 5%, made as a bandgap voltage across rppd so that it follows the rppd corner (about 45 uA at the high-resistance corner, 56 uA at the low one) |
+| IREF | in | reference current into the IP, 50 uA at tt within 5%, made as a bandgap voltage across rppd so that it follows the rppd corner (about 45 uA at the high-resistance corner, 56 uA at the low one). The phase-noise figure assumes 1.2 pA/rtHz of noise at 1 MHz, that of rppd alone, and each doubling of it moves the figure by 0.04 dB |
 | VCTRL | in | control voltage, 0.2 to 1.0 V, higher is lower frequency |
 | B0 to B3 | in | band code from `band[3:0]`, higher is lower frequency |
 | TP, TN | out | tank nodes, to the coil and the prescaler |
@@ -122,6 +122,68 @@ With EN low the supply current reads 0.034 uA at tt and 0.47 uA at ff_hot,
 where leakage peaks (pdown bench). From EN rising to 90% of the final
 amplitude in band 15 at 1.0 V takes 37 ns at tt and at most 63 ns over the
 corners (ss_hot).
+
+## Phase noise
+
+The phase noise is an estimate, because ngspice has no periodic noise
+analysis. The pnoise bench adds two kinds of term. The core's own term is
+Leeson's formula, with the noise factor and 1/f corner from a .noise of the
+shorted tank and the coil's Q. Every low-frequency source then reaches the
+frequency through a bias node, and adds K^2 S / (2 fm^2), where K is the
+frequency's gain on that node and S its noise density. The gains come from a
+short transient at band 8 and 0.6 V with VBV, VBP, the tail current and the
+supply each stepped up and down, read from zero crossings. The densities come
+from one .noise whose output is the frequency noise itself, so a source that
+reaches the tank by two paths (the gate line feeds VBV, VBP and the tail)
+counts once with its signs (`doc/notes/phase-noise-estimate.rst`).
+
+At tt, ISET code 2, band 8 and 0.6 V (pnoise, extracted tank, the run of
+`.ci/run` at CIRUN):
+
+| term at 1 MHz | gain | density at 1 MHz | L(1 MHz) |
+|---|---|---|---|
+| core, Leeson (F 6.77, 1/f corner 2.35 MHz, coil Q 9.97) | | | -111.87 dBc/Hz |
+| VBV at the tank | 319 MHz/V | 68.4 nV/rtHz | -96.23 dBc/Hz |
+| VBP at the tank | 259 MHz/V | 74.2 nV/rtHz | -97.33 dBc/Hz |
+| tail current | -118 MHz/mA | 205 pA/rtHz | -95.37 dBc/Hz |
+| IREF (the reference's own rppd) | | 1.18 pA/rtHz | -120.58 dBc/Hz |
+| every bias source, summed with signs | | | -95.75 dBc/Hz |
+| whole estimate | | | -95.64 dBc/Hz |
+
+The VBV and VBP lines count the noise at the tank's pins. The sum also counts
+the varactor and PMOS gate resistors inside the tank. Most of the bias noise
+comes from the VBP leg (60%), the reference diode (18%) and the VBV leg (11%)
+of vco_tail, whose gate line is filtered at 6 MHz only. A filtered bias that
+reads -109.44 dBc/Hz on the same core is described in
+`doc/notes/quiet-bias-not-adopted.rst` and is not yet in the product. The
+specification's stretch of -110 dBc/Hz is not met.
+
+![Phase noise terms](vco_phase_noise.png)
+
+The core's white term was checked against the impulse sensitivity function
+on the schematic tank, from charge injected at 32 phases and the devices'
+noise over the cycle (`doc/notes/isf-check.rst`). On the first core the two
+agree within 0.4 dB.
+
+## Drift after calibration
+
+Calibration absorbs static errors, but what moves after it comes out of the
+tuning margin. At tt, ISET code 2, band 8 and 0.6 V the pnoise run above
+gives:
+
+| figure | value | how |
+|---|---|---|
+| df/dVDD | -7.5 MHz/V (-3.8 of it through the bias) | gains times the bias's DC transfer, plus the supply step |
+| df/dIREF | +0.51 MHz per % of IREF | gains times the bias's DC transfer |
+| f from -40 to 85 C, tt process | 2.4127 to 2.4130 GHz, +0.005 MHz/K | powered-up carrier runs at each temperature |
+
+The smallest tuning margin over the rows (tuning above or below f(0.6 V)
+less 60 MHz) is MARGIN. At tt a change of the whole temperature range, the
+supply's whole range and IREF's whole tolerance together move f by some
+4 MHz, so a calibration at any temperature holds over the range. The drift
+was measured at tt only. We advise a new calibration after any change of ISET
+and after a temperature change of more than 60 C, which keeps a factor of
+two or more on the margin until the other process corners are measured.
 
 ## Results
 
@@ -234,17 +296,9 @@ signoff/vco_tank.toml vco_tank` at commit c160d21).
   would, and the rows then judge that band. The calmodel bench takes
   10 ps, modelfit 20 ps, and pnoise and span 30 ps, and each corrects its
   tank frequencies the same way.
-- The phase noise is a Leeson estimate from .noise and the coil's Q, because
-  ngspice has no periodic noise analysis. In the pnoise run of `.ci/run` at
-  633d833 it read -107.5 dBc/Hz at 1 MHz with a noise factor of 7.0 and a
-  flicker corner of 10.4 MHz. Under the 1/f line sits white noise of the
-  PMOS gate-bias resistors, which reaches the tank through the PMOS gm below
-  the coupling capacitors' corner: at 1 MHz they give 79% of the core's
-  noise power. The stretch goal of -110 dBc/Hz is not met.
-  `doc/notes/phase-noise-contributions.rst` gives the devices that set the
-  estimate and a core with longer pairs that reads -111.0 dBc/Hz on the
-  schematic, which is not yet drawn. It also gives a second figure that takes
-  the measured noise at 1 MHz in place of the 1/f line, -100.6 dBc/Hz today,
-  because the bias resistors' noise is left out of the estimate.
+- The phase noise is an estimate, the core's Leeson term plus every bias
+  path (see Phase noise). The 1/f corner of the core's term comes from the
+  devices' flicker at the DC point, which the impulse sensitivity check does
+  not test.
 - The coil is a lumped model, not drawn. Its inductance and loss come from
   the spiral's geometry in `coil/coil.py`.
