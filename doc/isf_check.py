@@ -19,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import pnoise  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 BAND = 8
@@ -107,16 +108,6 @@ alter vgv2 dc={gv2}
 noise v(out) vin lin 1 {frequency} {frequency}
 print onoise_spectrum"""
 
-COIL = """* isf: coil admittance at the carrier
-.include {header}
-xcoil TP TN 0 coil
-iin TN TP dc 0 ac 1
-.control
-ac lin 1 {frequency} {frequency}
-print real(1/(v(tp)-v(tn))) imag(1/(v(tp)-v(tn)))
-.endc
-.end
-"""
 
 
 def bits(band):
@@ -210,7 +201,7 @@ def main():
     if len(densities) != len(phases):
         raise SystemExit(f"{len(densities)} noise densities printed for {len(phases)} phases")
 
-    log = spice(work, "coil", COIL.format(header=header, frequency=carrier))
+    log = spice(work, "coil", pnoise.COIL_DECK.format(header=header, frequency=carrier))
     found = dict(re.findall(r"(?m)^(real|imag)\S*\s*=\s*(\S+)", log))
     conductance, susceptance = float(found["real"]), float(found["imag"])
     capacitance = -susceptance / (2 * math.pi * carrier)

@@ -67,3 +67,18 @@ so it does not flatter the core. The ISF's mean of 0.046 is small, so the
 upconversion of the devices' own 1/f noise through Gamma's mean is weak. We did
 not check the other ways flicker reaches the frequency (through the amplitude
 and the varactors), so the bench's 1/f corner is left as it is.
+
+On the redrawn core
+-------------------
+
+The same script on the redrawn core's schematic (at d4a21b7, with a pnoise
+run folder of that commit) reads 2.4847 GHz and 0.727 V in band 8, Gamma rms
+0.758 and Gamma weighted by the device noise 0.722. The white term is
+-115.72 dBc/Hz from the ISF with the noise over the cycle, -115.35 with
+stationary noise and -115.95 from Leeson with the same held-node noise
+(noise factor 9.18). The pnoise bench reads this core on the extracted tank
+only, where its core term of -111.87 dBc/Hz with a 2.35 MHz corner puts the
+white term at -117.1 dBc/Hz. That is a different netlist (2.4212 GHz and
+0.690 V), so we do not compare the two. The bench's noise factor from the
+shorted tank at its DC point (6.77) lies below the held-node average over
+the cycle (9.18) on this core, which we did not trace.
