@@ -29,3 +29,28 @@ holds (dwell, settle)     K(VBV)     K(VBP)     K(tail)     fit residual   whole
 
 The 60 ns holds read the whole figure 0.07 dB from the 200 ns ones. The run
 grows from 520 to 775 ns.
+
+The product circuit
+-------------------
+
+On the circuit as it stands (the redrawn core with the unfiltered bias, at
+e7a5f51, ISET code 2) the 60 ns holds read a fit residual of 426 kHz, and
+200 ns holds 406 kHz, so the holds are not the cause there. The frequency
+answers the two directions of a step unequally (200 ns holds):
+
+==========  ===========  ===============  ==============
+step        input moved  f against base   gain
+==========  ===========  ===============  ==============
+VBV +5 mV   +5.2 mV      +0.60 MHz        +115 MHz/V
+VBV -5 mV   -4.4 mV      -2.20 MHz        +500 MHz/V
+VBP +10 mV  +10.3 mV     +0.61 MHz        +59 MHz/V
+VBP -10 mV  -8.6 mV      -2.40 MHz        +279 MHz/V
+tail +25 uA              -3.85 MHz        -154 MHz/mA
+tail -25 uA              +2.50 MHz        -100 MHz/mA
+==========  ===========  ===============  ==============
+
+The least-squares gains lie between the two directions, and the whole
+estimate reads -95.64 dBc/Hz with 60 ns holds and -98.27 dBc/Hz with 200 ns
+holds. Both readings are well above the stretch, but the figure on this
+circuit is uncertain by some 3 dB until the cause of the unequal answer is
+found. We did not trace it.
