@@ -126,15 +126,16 @@ prescaler as schematics with estimated wire loads.
      - Calibration absorbs a fault that only shifts the tank, so a fault that
        moves the model must move it beyond the bank's reach at every corner.
      - serious
-     - The planted model fault leaves the fixed capacitor pair (0.34 pF
-       across the tank) out of both the bank's netlist and the layout
-       script, so LVS still matches and the extracted tank carries it.
-     - ``tests/faults/tank_fixed_pair_left_out.patch``, rebuilt with
-       ``make layout`` and caught by cal_settle on the model. In a trial run
-       at every corner the search ended in band 15 at 2.59 to 2.65 GHz, 148 to
-       211 MHz from 2.44 GHz, and calmodel printed its run length, 2.55 us.
-       In the run of ``.ci/run`` at 11ae166 the fault was caught at all five
-       corners: band 15 at 2.588 to 2.652 GHz, settle_us 2.55 us.
+     - The planted model fault leaves the varactors' coupling caps out of
+       both the netlist and the layout script, so LVS still matches and the
+       extracted tank carries it. It left the fixed capacitor pair out until
+       the redrawn core cut that pair to 20 fF, which no longer moves the
+       tank beyond the bank.
+     - ``tests/faults/tank_varactor_caps_left_out.patch``, rebuilt with
+       ``make layout`` and meant to be caught by cal_settle on the model.
+       The fixed-pair fault was caught at all five corners in the run of
+       ``.ci/run`` at 11ae166 (band 15 at 2.588 to 2.652 GHz, settle_us
+       2.55 us). The new patch's first run is the closing run of ``.ci/run``.
    * - DR10
      - A model tank of the coil's 3.476 nH and the blocks' capacitance runs
        1.9 to 2.7% high, because the coil model carries about 51 fF of its

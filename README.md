@@ -68,8 +68,10 @@ labels the figures of `signoff/vco.toml` "schematic" because the tail, the
 rest switches and the prescaler are not drawn. The model rows come from the Verilog-A model, whose
 parameters each run derives from the extracted tank at its own corner. The
 logic rows come from Icarus and the flow rows from the routed logic. The
-phase noise is an estimate from .noise and the coil's Q in Leeson's formula,
-since ngspice has no periodic noise analysis, and its stretch goal is missed.
+phase noise is an estimate, since ngspice has no periodic noise analysis: the
+core's Leeson term from .noise and the coil's Q, plus every bias path through
+the frequency's measured gain on that node. Its stretch goal is missed,
+because the bias is not yet filtered (DR18 in signoff/pending).
 
 | figure | limit | typical | worst (where) | tank | bench |
 |---|---|---|---|---|---|
@@ -159,8 +161,9 @@ The rows are -AABB-BBAA- (NMOS) and -AABBBB-AAAABBBB-AAAABB- (PMOS), where -
 is a dummy gate tied to the row's source net, so both devices of a pair own
 equal drain and source stripes with sources at the row ends. The bank's gate
 lines run between the TP and TN trunks, and the extracted TP and TN wiring
-reads 98.96 and 98.92 fF (`signoff extract signoff/vco_tank.toml vco_tank`,
-summing every capacitor on each net). The varactor pair lies below them, mirrored about the axis, and the bank fills
+read 98.96 and 98.92 fF on the first tank (`signoff extract
+signoff/vco_tank.toml vco_tank`, summing every capacitor on each net), and
+were not read again on the redrawn core. The varactor pair lies below them, mirrored about the axis, and the bank fills
 the bottom, with its 30 unit MIMs in common centroid by bit inside dummies and
 each switch in the channel between its two units. VS, VBP, VBV and VCTRL leave
 by the left edge towards vco_tail (and run on to the right edge, so that TP
