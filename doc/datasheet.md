@@ -87,26 +87,28 @@ run at tt for each setting (`signoff sim signoff/vco.toml cal --corner tt
 circuits are those of 710d0a0; code 2 is the cal row's own tt run). The
 amplitude and wake-up of codes 0, 1 and 3 are from the pdown bench, in band
 15 at 1.0 V, the case of least amplitude in the amp bench at every corner.
-The phase noise is the Leeson estimate of the pnoise bench, and the figure of
-merit takes the core's power as the supply times the tail's nominal current.
+The phase noise is the whole estimate of the pnoise bench (core and bias
+paths) from the closing run of `.ci/run` at 45dc423, on the redrawn core, and
+the figure of merit takes the core's power as the supply times the tail's
+nominal current. The other columns come from the runs named here, on the
+first core, and were not rerun on the redrawn one.
 The tail headroom is the amp bench's least over bands 0 and 15, which binds
 in band 0, from the run of `.ci/run` at 7b079f4.
 
 | ISET | tail | supply current at tt | amplitude, ss_hot, IREF 5% low | wake-up, ss_hot | largest device voltage, ff_cold | tail headroom, ss_cold | phase noise at 1 MHz, tt (estimate) | figure of merit | calibrated band and f(0.6 V), tt |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 22 units, 1.10 mA | 2.32 mA | 0.416 V | 61.2 ns | 1.332 V | 0.240 V | -107.4 dBc/Hz | 173.9 dB | 8, 2.4430 GHz |
-| 1 | 24 units, 1.20 mA | 2.43 mA | 0.461 V | 63.1 ns | 1.333 V | 0.223 V | -107.4 dBc/Hz | 173.6 dB | 8, 2.4376 GHz |
-| 2 (default) | 25 units, 1.25 mA | 2.48 mA | 0.482 V (amp, bands 0 and 15) | 63.1 ns (IREF nominal) | 1.336 V (amp) | 0.214 V | -107.5 dBc/Hz | 173.4 dB | 7, 2.4616 GHz |
-| 3 | 29 units, 1.45 mA | 2.68 mA | 0.559 V | 66.7 ns | 1.338 V | 0.173 V (IREF 5% high) | -107.5 dBc/Hz | 172.7 dB | 7, 2.4497 GHz |
+| 0 | 22 units, 1.10 mA | 2.32 mA | 0.416 V | 61.2 ns | 1.332 V | 0.240 V | -95.1 dBc/Hz | 161.7 dB | 8, 2.4430 GHz |
+| 1 | 24 units, 1.20 mA | 2.43 mA | 0.461 V | 63.1 ns | 1.333 V | 0.223 V | -95.8 dBc/Hz | 161.9 dB | 8, 2.4376 GHz |
+| 2 (default) | 25 units, 1.25 mA | 2.48 mA | 0.482 V (amp, bands 0 and 15) | 63.1 ns (IREF nominal) | 1.336 V (amp) | 0.214 V | -95.6 dBc/Hz | 161.6 dB | 7, 2.4616 GHz |
+| 3 | 29 units, 1.45 mA | 2.68 mA | 0.559 V | 66.7 ns | 1.338 V | 0.173 V (IREF 5% high) | -95.9 dBc/Hz | 161.1 dB | 7, 2.4497 GHz |
 
 Code 0 is the least tail that keeps 0.4 V at ss_hot with IREF 5% low (21
 units read 0.393 V). Code 3 stops where the tail keeps some 0.19 V at
-ss_cold, about the knee of its output conductance. The estimate barely moves
-with the setting, because in it the core's noise factor and 1/f corner grow
-with its current about as fast as the carrier's power does. So code 3 buys
-amplitude margin rather than estimated phase noise, and the low-power code 0
-has the best figure of merit. The stretch goal of -110 dBc/Hz is missed in
-every setting (see Notes).
+ss_cold, about the knee of its output conductance. The whole estimate barely moves
+with the setting, because the unfiltered bias sets it in every code. Code 1
+has the best figure of merit by 0.2 dB, which is within the estimate's
+uncertainty (see Phase noise). The stretch goal of -110 dBc/Hz is missed in
+every setting.
 
 In the same run at 7b079f4, at ss_cold with IREF 5% high, where the gate
 line is slowest, the wake-up took 51.6, 52.6 and 55.9 ns for codes 0, 1 and
@@ -137,8 +139,9 @@ from one .noise whose output is the frequency noise itself, so a source that
 reaches the tank by two paths (the gate line feeds VBV, VBP and the tail)
 counts once with its signs (`doc/notes/phase-noise-estimate.rst`).
 
-At tt, ISET code 2, band 8 and 0.6 V (pnoise, extracted tank, the run of
-`.ci/run` at CIRUN):
+At tt, ISET code 2, band 8 and 0.6 V (pnoise, extracted tank, `signoff sim
+signoff/vco.toml pnoise --corner tt` at e7a5f51, whose circuits and bench are
+those of 45dc423):
 
 | term at 1 MHz | gain | density at 1 MHz | L(1 MHz) |
 |---|---|---|---|
@@ -185,9 +188,10 @@ The bench also prints df/dVDD and df/dIREF from its gains and the bias's DC
 transfers, but on this circuit its gains are not linear over the steps (see
 Phase noise), and those prints scatter from run to run, so we give the
 carrier figures. The smallest tuning margin over the rows (tuning above or
-below f(0.6 V) less 60 MHz) is MARGIN. At tt the whole temperature range
-moves f by 0.7 MHz and the supply's whole range by 2.8 MHz, far inside that
-margin, so a part calibrated at any temperature and supply keeps its band
+below f(0.6 V) less 60 MHz) is 7.7 MHz, span_down_net_iset0 at ff_hot with
+1.08 V and IREF 5% low in the closing run of `.ci/run` at 45dc423. At tt the
+whole temperature range moves f by 0.7 MHz and the supply's whole range by
+2.8 MHz, inside that margin, so a part calibrated at any temperature and supply keeps its band
 over the ranges at tt. The drift over temperature was measured at tt only,
 and the other process corners must be measured before this is stated for
 them.
