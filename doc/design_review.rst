@@ -132,10 +132,12 @@ prescaler as schematics with estimated wire loads.
        the redrawn core cut that pair to 20 fF, which no longer moves the
        tank beyond the bank.
      - ``tests/faults/tank_varactor_caps_left_out.patch``, rebuilt with
-       ``make layout`` and meant to be caught by cal_settle on the model.
-       The fixed-pair fault was caught at all five corners in the run of
-       ``.ci/run`` at 11ae166 (band 15 at 2.588 to 2.652 GHz, settle_us
-       2.55 us). The new patch's first run is the closing run of ``.ci/run``.
+       ``make layout``. The fixed-pair fault was caught at all five corners
+       in the run of ``.ci/run`` at 11ae166 (band 15 at 2.588 to 2.652 GHz,
+       settle_us 2.55 us). In the run of ``.ci/run`` at 45dc423 the new
+       patch was not caught by cal_settle, because the model refused the
+       tank's flat C-V curve and the row gave no value. It now names
+       span_up_iset0, which reads the transistors, and has not been run.
    * - DR10
      - A model tank of the coil's 3.476 nH and the blocks' capacitance runs
        1.9 to 2.7% high, because the coil model carries about 51 fF of its

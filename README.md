@@ -57,7 +57,11 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 
 The figures below come from one `signoff run signoff/vco.toml` and one
 `signoff run signoff/vco_tank.toml`, made by `.ci/run` on a clean clone of
-commit 7b079f4, which ended `SIGNOFF PASS` for both. In every bench the tank
+commit 7b079f4, which ended `SIGNOFF PASS` for both, except the phase-noise
+row, which comes from the closing run at 45dc423. The core has been redrawn
+since 7b079f4, and the other rows were not refreshed from that closing run.
+There every row of both configurations passed, but `signoff/vco.toml` ended
+`SIGNOFF FAIL` on its planted tank fault (see signoff/vco.toml). In every bench the tank
 (core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
 extracted by signoff, with the coil
 as its generated model. The tail mirror, the rest switches (vco_rest) and the
@@ -107,7 +111,7 @@ because the bias is not yet filtered (DR18 in signoff/pending).
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
 | tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.726 V | 0.546 V (ss_hot) | extracted | tank |
-| phase noise at 1 MHz, Leeson estimate (stretch) | at most -110 dBc/Hz | -107.4 dBc/Hz | | extracted | pnoise |
+| phase noise at 1 MHz, whole estimate (stretch), run at 45dc423 | at most -110 dBc/Hz | -95.6 dBc/Hz | | extracted | pnoise |
 
 The datasheet, `doc/datasheet.md`, adds the model's figures over mismatch
 and its plots. The crossings of the specification's ranges are recorded in
