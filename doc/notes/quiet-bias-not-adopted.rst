@@ -41,6 +41,16 @@ Two other changes were needed on the way and are not in the product either.
 Code 0 read 0.398 V at ss_hot with IREF 5% low in the amp bench (limit 0.4 V)
 with the filtered tail. 23 units for code 0 read 0.418 V.
 
+Operating point at -40 C
+------------------------
+
+With the filtered bias the pnoise bench's carrier run at -40 C (tt process,
+supply and EN held high from the start) found no DC point: gmin and source
+stepping failed at the IREF node, while vco_tail alone converged. The bench's
+temperature runs now power the part up from zero with the supply and the
+reference ramped over 20 ns, as the cal bench does, and read the carrier while
+the bypass is still on. The same runs serve the unfiltered bias.
+
 What it would take
 ------------------
 
