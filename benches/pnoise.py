@@ -541,9 +541,8 @@ def main():
     }
 
     # drift over temperature, in the default setting only
-    # These runs power up from zero, because at -40 C the operating point of
-    # the filtered bias with EN high did not converge. The bypass is still on
-    # in the carrier window, where VBV sits within 0.5 mV of its filtered value.
+    # These runs power up from zero, because at -40 C a filtered bias tried
+    # here found no operating point with EN high.
     if float(os.environ.get("SIGNOFF_ISET", measure.DEFAULT_SETTING)) == measure.DEFAULT_SETTING:
         readings_t = {}
         powered = {**settings, "reference": measure.reference(ramp_s=20e-9)}
