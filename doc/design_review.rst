@@ -365,6 +365,13 @@ prescaler as schematics with estimated wire loads.
        below. The crossings rerun found code 3's headroom short at
        ss_cold_bcs (``doc/notes/iset3-headroom-fast-passives.rst``), which
        stands open in signoff/pending.
+   * - DR22
+     - IREF shown entering the IP, no pin voltage or VCTRL source given,
+       first-core figures shown as the product's.
+     - moderate
+     - Pins give the sink's 0.41 V floor and VCTRL's drive. Figures name
+       their core and run.
+     - Datasheet's Pins and Results.
 
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the

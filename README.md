@@ -9,13 +9,18 @@ against a 40 MHz reference for 400 ns and binary-searches the bank code, so
 that the chosen band covers 2.40 to 2.48 GHz for a control voltage of 0.2 to
 1.0 V. The supply is 1.08 to 1.32 V and the temperature -40 to 85 C.
 
-The IP takes a reference current of 50 uA at IREF, which it sinks into a PMOS
-diode from VDD. It must be made as a bandgap-derived voltage across an rppd
-resistor of this kit, as a SoC's bias generator usually makes it, so that it
-follows the rppd corner (about 45 uA at the high-resistance corner and 56 uA
-at the low one), and it must stay within 5% of that value. vco_tail mirrors
-it into rppd to set the varactors' bias, which is then a ratio of rppd
-resistors and holds over the corners.
+The IP takes a reference current of 50 uA at IREF. The IP sources IREF from
+VDD through a PMOS diode, and the SoC sinks it. The pin sits one V_SG below
+VDD, down to about 0.41 V at ss_cold with 1.08 V, so the sink must keep its
+current down to that voltage, as a simple NMOS mirror does. A sink that needs
+more, such as a cascode or a V-to-I converter with its resistor at the pin,
+starves the IP at slow and cold, where the tank fails to start. The current
+must follow the rppd corner of this kit (about 45 uA at the high-resistance
+corner and 56 uA at the low one), as a bandgap voltage across an rppd
+resistor gives it when a simple mirror carries it to the pin, and it must
+stay within 5% of that value. vco_tail mirrors it into rppd to set the
+varactors' bias, which is then a ratio of rppd resistors and holds over the
+corners.
 
 EN switches the VCO off between bursts, when it draws only leakage, and
 ISET[1:0] sets the core's tail current from a low-power value to one with
@@ -31,9 +36,9 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 ```
                VDD
                 |
-   IREF ---> [vco_tail] -- VS --> PMOS sources of vco_core
-   (50 uA,      |  VBP, VBV (replica)       IBN (prescaler bias, 100 uA)
-   V_BG/rppd)   |  VDDT (bank supply)           |
+   IREF <--- [vco_tail] -- VS --> PMOS sources of vco_core
+   (50 uA to    |  VBP, VBV (replica)       IBN (prescaler bias, 100 uA)
+   a sink)      |  VDDT (bank supply)           |
    EN --------->|  ISET1, ISET0 (tail setting)  |
                 |                              |
         +------------------ vco_tank ---------|----------+
