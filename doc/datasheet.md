@@ -215,14 +215,14 @@ for them.
 
 ## Results
 
-The core has been redrawn since the last full sign-off, the run of `.ci/run`
-on a clean clone of commit 710d0a0, whose `signoff run signoff/vco.toml` and
-`signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`, and most rows
-were not rerun on the redrawn core with their figures recorded. Cells marked
-(5210cf1) come from our runs of those rows on the redrawn core at that
-commit, whose circuits are those of the product
-(`doc/notes/core-low-frequency-noise.rst`), and the phase noise comes from
-the closing run of `.ci/run` at 45dc423. Every other cell of the tank's rows
+The core has been redrawn since the run of `.ci/run` on a clean clone of
+commit 710d0a0, whose `signoff run signoff/vco.toml` and `signoff run
+signoff/vco_tank.toml` both ended `SIGNOFF PASS`. On the redrawn core the
+closing run of `.ci/run` at 45dc423 passed every row of both, but
+`signoff/vco.toml` ended `SIGNOFF FAIL` on its planted tank fault, and only
+its phase noise is recorded here. Cells marked (5210cf1) come from our runs
+of their rows on the redrawn core at that commit, whose circuits are those
+of the product (`doc/notes/core-low-frequency-noise.rst`). Every other cell of the tank's rows
 is the first core's, from the run at 710d0a0. The prescaler, logic and flow
 rows have no tank, and their circuits are the product's. "Extracted layout"
 means the drawn vco_tank extracted, with the coil model, and the tail, the
