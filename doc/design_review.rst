@@ -137,7 +137,8 @@ prescaler as schematics with estimated wire loads.
        settle_us 2.55 us). In the run of ``.ci/run`` at 45dc423 the new
        patch was not caught by cal_settle, because the model refused the
        tank's flat C-V curve and the row gave no value. It now names
-       span_up_iset0, which reads the transistors, and has not been run.
+       span_up_iset0, which caught it at 0.816 MHz in the run at 3a4ffee.
+       A fault that moves the model stays open in signoff/pending.
    * - DR10
      - A model tank of the coil's 3.476 nH and the blocks' capacitance runs
        1.9 to 2.7% high, because the coil model carries about 51 fF of its

@@ -22,7 +22,8 @@ transistors, where the untuned tank can't reach 60 MHz above f(0.6 V). In a
 fault-only run (`signoff run signoff/vco.toml --only faults -j 4` at 1fa9d2d)
 the patched tank read span_up 0.82 MHz and f(0.6 V) 2.683 GHz in that row's
 run, where the unpatched tank read 77.06 MHz at 45dc423. That run was stopped
-after 50 minutes, while its clean baseline was still running the cal bench,
-before signoff gave its verdict. It no longer exercises the model, so DR9's
-model fault is open until a tank fault is found that the model accepts and
-that moves it beyond the bank.
+after 50 minutes, before signoff gave its verdict. In the run of ``.ci/run``
+at 3a4ffee the fault was caught by span_up_iset0 at 0.816 MHz (ss_cold, band
+9, IREF 5% high), and both configurations ended ``SIGNOFF PASS``. It no longer
+exercises the model, so DR9's model fault is open until a tank fault is found
+that the model accepts and that moves it beyond the bank.

@@ -66,7 +66,9 @@ commit 7b079f4, which ended `SIGNOFF PASS` for both, except the phase-noise
 row, which comes from the closing run at 45dc423. The core has been redrawn
 since 7b079f4, and the other rows were not refreshed from that closing run.
 There every row of both configurations passed, but `signoff/vco.toml` ended
-`SIGNOFF FAIL` on its planted tank fault (see signoff/vco.toml). In every bench the tank
+`SIGNOFF FAIL` on its planted tank fault. The run of `.ci/run` on a clean
+clone of 3a4ffee, on the redrawn core, ended `SIGNOFF PASS` for both, and its
+figures are not yet in this table. In every bench the tank
 (core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
 extracted by signoff, with the coil
 as its generated model. The tail mirror, the rest switches (vco_rest) and the

@@ -220,7 +220,9 @@ commit 710d0a0, whose `signoff run signoff/vco.toml` and `signoff run
 signoff/vco_tank.toml` both ended `SIGNOFF PASS`. On the redrawn core the
 closing run of `.ci/run` at 45dc423 passed every row of both, but
 `signoff/vco.toml` ended `SIGNOFF FAIL` on its planted tank fault, and only
-its phase noise is recorded here. Cells marked (5210cf1) come from our runs
+its phase noise is recorded here. The run of `.ci/run` on a clean clone of
+3a4ffee, whose circuits are those of 5210cf1, ended `SIGNOFF PASS` for both,
+and its figures are not yet recorded here. Cells marked (5210cf1) come from our runs
 of their rows on the redrawn core at that commit, whose circuits are those
 of the product (`doc/notes/core-low-frequency-noise.rst`). Every other cell of the tank's rows
 is the first core's, from the run at 710d0a0. The prescaler, logic and flow
