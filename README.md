@@ -60,68 +60,28 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 
 ## Results
 
-The figures below come from one `signoff run signoff/vco.toml` and one
-`signoff run signoff/vco_tank.toml`, made by `.ci/run` on a clean clone of
-commit 7b079f4, which ended `SIGNOFF PASS` for both, except the phase-noise
-row, which comes from the closing run at 45dc423. The core has been redrawn
-since 7b079f4, and the other rows were not refreshed from that closing run.
-There every row of both configurations passed, but `signoff/vco.toml` ended
-`SIGNOFF FAIL` on its planted tank fault. The run of `.ci/run` on a clean
-clone of 3a4ffee, on the redrawn core, ended `SIGNOFF PASS` for both, and its
-figures are not yet in this table. In every bench the tank
-(core, varactors and bank) is the layout drawn by `layout/vco_tank.py` and
-extracted by signoff, with the coil
+The run of `.ci/run` on a clean clone of commit 3a4ffee ended `SIGNOFF PASS`
+for both `signoff/vco.toml` and `signoff/vco_tank.toml`, and every row of
+both passed, with the phase noise's stretch goal reported as missed. The
+open items, the stretch among them, are listed in signoff/pending. The
+run's figures, typical and worst of each row, are in the Results section of the datasheet,
+`doc/datasheet.md`. In every bench the tank (core, varactors and bank) is the
+layout drawn by `layout/vco_tank.py` and extracted by signoff, with the coil
 as its generated model. The tail mirror, the rest switches (vco_rest) and the
-prescaler are schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The
-typical column is the tt corner, and the worst column is the worst of the
-five corners, or of the mismatch samples where the row has them. signoff
-labels the figures of `signoff/vco.toml` "schematic" because the tail, the
-rest switches and the prescaler are not drawn. The model rows come from the Verilog-A model, whose
-parameters each run derives from the extracted tank at its own corner. The
-logic rows come from Icarus and the flow rows from the routed logic. The
-phase noise is an estimate, since ngspice has no periodic noise analysis: the
-core's Leeson term from .noise and the coil's Q, plus every bias path through
-the frequency's measured gain on that node. Its stretch goal is missed,
-because the bias is not yet filtered (DR18 in signoff/pending).
+prescaler are schematics with junction areas and estimated wire loads, and
+the logic runs in d_cosim. signoff labels the figures of `signoff/vco.toml`
+"schematic" because the tail, the rest switches and the prescaler are not
+drawn. The model rows come from the Verilog-A model, whose parameters each
+run derives from the extracted tank at its own corner. The logic rows come
+from Icarus and the flow rows from the routed logic. The phase noise is an
+estimate, since ngspice has no periodic noise analysis: the core's Leeson
+term from .noise and the coil's Q, plus every bias path through the
+frequency's measured gain on that node. It reads -95.6 dBc/Hz at 1 MHz
+against the stretch goal of -110 dBc/Hz, because the bias is not yet
+filtered (DR18 in signoff/pending).
 
-| figure | limit | typical | worst (where) | tank | bench |
-|---|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.350 GHz | 2.362 GHz (ff_hot) | extracted | cal |
-| calibrated band, highest frequency | at least 2.48 GHz | 2.531 GHz | 2.521 GHz (ss_cold) | extracted | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 20.8 MHz | | extracted | cal |
-| calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted | cal |
-| count window against measured frequency | at most 1 count | 0.08 | 0.59 (ss_cold) | extracted | cal |
-| tuning above f(0.6 V) | at least 60 MHz | 111 MHz | 101 MHz (ss_cold) | extracted | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 110 MHz | 98 MHz (ff_hot) | extracted | cal |
-| calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted | cal |
-| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.23 MHz | 0.40 MHz (ss_cold) | extracted | cal |
-| tank amplitude, peak differential | at least 0.4 V | 0.694 V | 0.509 V (ss_hot) | extracted | amp |
-| start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 10.0 ns (ss_hot) | extracted | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9993 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
-| core and prescaler supply current | at most 6 mA at tt | 2.48 mA | | extracted | supply |
-| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.33 V (ff_cold) | extracted | amp |
-| highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.514 GHz | extracted | cal |
-| tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 94 MHz | extracted | cal |
-| tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.482 V | extracted | amp |
-| lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.377 GHz | extracted | cal |
-| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.571 GHz | extracted | cal |
-| tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 83 MHz | extracted | cal |
-| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.642 V | extracted | amp |
-| start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.7 ns | extracted | startup |
-| prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
-| supply current with EN low | at most 1 uA at tt (own row) | 0.034 uA | 0.47 uA (ff_hot, printed) | extracted | pdown |
-| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 37 ns | 63 ns (ss_hot) | extracted | pdown |
-| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 9 | extracted, model | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.332% | | extracted, model | modelfit |
-| logic testbench, failed checks | 0 | 0 | | RTL | logic |
-| reset test, unknown outputs | 0 | 0 | | RTL | logic |
-| OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
-| worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
-| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.726 V | 0.546 V (ss_hot) | extracted | tank |
-| phase noise at 1 MHz, whole estimate (stretch), run at 45dc423 | at most -110 dBc/Hz | -95.6 dBc/Hz | | extracted | pnoise |
-
-The datasheet, `doc/datasheet.md`, adds the model's figures over mismatch
-and its plots. The crossings of the specification's ranges are recorded in
+The datasheet also gives the modes, the model's figures over mismatch and
+its plots. The crossings of the specification's ranges are recorded in
 `doc/crossings.rst`, and the drawn tank is shown in `doc/vco_tank_layout.png`.
 
 ## Model
@@ -228,7 +188,9 @@ builds the logic, the Verilog-A model, the coil model and the layout, runs
 the product-code tests, and signs off `signoff/vco_tank.toml` and
 `signoff/vco.toml`. On an 8-core machine the whole of `.ci/run` took 26
 to 33 minutes of wall and 149 to 185 CPU-minutes (at commits 7b079f4 and
-d362361, the same benches), so a 2-core machine needs some 75 to 95 minutes (`doc/notes/signoff-cost.rst` has each bench's share).
+d362361, the same benches), and 26.3 minutes and 153.5 CPU-minutes at
+3a4ffee, so a 2-core machine needs some 75 to 95 minutes
+(`doc/notes/signoff-cost.rst` has each bench's share).
 Longer runs are make targets of their own, which CI does
 not run: `make crossings` for the crossings of the specification's ranges,
 `make datasheet-data` for the model's mismatch sweep and the datasheet's

@@ -80,60 +80,50 @@ worse of these landings.
 
 ## Modes
 
-The core has been redrawn since most of the figures below were taken. Cells
-marked (5210cf1) come from our runs on the redrawn core at that commit, whose
-circuits are those of the product (`doc/notes/core-low-frequency-noise.rst`).
-The phase noise is the whole estimate of the pnoise bench (core and bias
-paths) from the closing run of `.ci/run` at 45dc423, also on the redrawn
-core, and the figure of merit takes the core's power as the supply times the
-tail's nominal current. Every other cell is the first core's and was not
-rerun on the redrawn one. Those come from the run of `.ci/run` on a clean
-clone of commit 710d0a0 (extracted tank), the tail headroom from the one at
-7b079f4, and the last column from one cal run at tt for each setting
-(`signoff sim signoff/vco.toml cal --corner tt --samples 0 --at vdd=1.2 --at
-iref_tol=1 --at iset=N` at 6d86192, whose circuits are those of 710d0a0). The
-amplitude and wake-up of codes 0, 1 and 3 are from the pdown bench, in band
-15 at 1.0 V, the case of least amplitude in the amp bench at every corner.
-The tail headroom is the amp bench's least over bands 0 and 15, which binds
-in band 0.
+The figures below come from the run of `.ci/run` on a clean clone of commit
+3a4ffee (extracted tank), which ended `SIGNOFF PASS`. The amplitude and
+wake-up of codes 0, 1 and 3 are from the pdown bench, in band 15 at 1.0 V,
+the case of least amplitude in the amp bench at every corner, and code 2's
+from the amp and pdown rows. The tail headroom is the amp bench's least over
+bands 0 and 15, which binds in band 0. The phase noise is the whole estimate
+of the pnoise bench (core and bias paths), and the figure of merit takes the
+core's power as the supply times the tail's nominal current.
 
-| ISET | tail | supply current at tt | amplitude, ss_hot, IREF 5% low | wake-up, ss_hot | largest device voltage, ff_cold | tail headroom, ss_cold | phase noise at 1 MHz, tt (estimate) | figure of merit | calibrated band and f(0.6 V), tt |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | 22 units, 1.10 mA | 2.32 mA | 0.404 V (5210cf1) | 57.6 ns (5210cf1) | 1.332 V | 0.240 V | -95.1 dBc/Hz | 161.7 dB | 8, 2.4430 GHz |
-| 1 | 24 units, 1.20 mA | 2.43 mA | 0.461 V | 63.1 ns | 1.333 V | 0.223 V | -95.8 dBc/Hz | 161.9 dB | 8, 2.4376 GHz |
-| 2 (default) | 25 units, 1.25 mA | 2.48 mA | 0.459 V (5210cf1, amp, bands 0 and 15) | 63.1 ns (IREF nominal) | 1.346 V (5210cf1, amp) | 0.214 V | -95.6 dBc/Hz | 161.6 dB | 7, 2.4616 GHz |
-| 3 | 29 units, 1.45 mA | 2.68 mA | 0.559 V | 66.7 ns | 1.338 V | 0.173 V (IREF 5% high) | -95.9 dBc/Hz | 161.1 dB | 7, 2.4497 GHz |
+| ISET | tail | supply current at tt | amplitude, ss_hot, IREF 5% low | wake-up, ss_hot, IREF 5% low | largest device voltage, ff_cold | tail headroom, ss_cold | phase noise at 1 MHz, tt (estimate) | figure of merit |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 22 units, 1.10 mA | 2.28 mA | 0.404 V | 57.6 ns | 1.340 V | 0.283 V | -95.1 dBc/Hz | 161.7 dB |
+| 1 | 24 units, 1.20 mA | 2.39 mA | 0.443 V | 55.7 ns | 1.344 V | 0.268 V | -95.8 dBc/Hz | 161.9 dB |
+| 2 (default) | 25 units, 1.25 mA | 2.44 mA | 0.459 V (amp, bands 0 and 15) | 55.7 ns (IREF nominal) | 1.346 V (amp) | 0.260 V | -95.6 dBc/Hz | 161.6 dB |
+| 3 | 29 units, 1.45 mA | 2.64 mA | 0.522 V | 59.0 ns | 1.349 V | 0.216 V (IREF 5% high) | -95.9 dBc/Hz | 161.1 dB |
 
 Code 0 was chosen on the first core as the least tail that keeps 0.4 V at
-ss_hot with IREF 5% low (21 units read 0.393 V). On the redrawn core the
-pdown bench reads 0.404 V there. That bench drives VCTRL through 1 kOhm, but
-its IREF source has 1 MOhm from the pin to VSS, so its IREF 5% low is only
-3.9% low at ss_hot. With IREF exactly 5% low, code 0 keeps 0.4 V only with
-VCTRL driven as the pin table asks. Code 3 stops where the tail keeps some
-0.19 V at ss_cold, about the knee of its output conductance. The whole
+ss_hot with IREF 5% low (21 units read 0.393 V), and on the redrawn core it
+keeps 4 mV of that in the pdown bench. That bench drives VCTRL through
+1 kOhm, but its IREF source has 1 MOhm from the pin to VSS, so its IREF 5% low
+is only 3.9% low at ss_hot. With IREF exactly 5% low, code 0 keeps 0.4 V only
+with VCTRL driven as the pin table asks. Code 3 stops where the tail keeps
+some 0.19 V at ss_cold, about the knee of its output conductance. The whole
 estimate barely moves with the setting, because the unfiltered bias sets it
 in every code. Code 1 has the best figure of merit by 0.2 dB, which is within
 the estimate's uncertainty (see Phase noise). The stretch goal of
 -110 dBc/Hz is missed in every setting.
 
-In the same run at 7b079f4 (first core), at ss_cold with IREF 5% high, where
-the gate line is slowest, the wake-up took 51.6, 52.6 and 55.9 ns for codes
-0, 1 and 3, and code 0 takes 42.0 ns there on the redrawn core (5210cf1). On
-the first core the band that calibration lands tuned 92.0 MHz above f(0.6 V)
-with code 0 and 96.3 MHz with code 3 at ss_cold with IREF 5% high, and 79.6
-and 80.8 MHz below it, less one band step, at ff_hot with 1.08 V and IREF 5%
-low (span bench, at least 60 MHz). On the redrawn core the least of these
-rows is code 0's tuning below f(0.6 V) at ff_hot with 1.08 V and IREF 5% low,
-which keeps 7.7 MHz above its limit in the closing run of `.ci/run` at
-45dc423. At the crossing of slow transistors with fast resistors
-(ss_cold_bcs) code 3 keeps only 0.148 V of tail headroom on the first core,
-or 0.138 V with IREF 5% high, so code 3 is not yet fit for that case
-(`doc/crossings.rst`).
+At ss_cold with IREF 5% high, where the gate line is slowest, the wake-up
+takes 42.0, 44.3 and 50.4 ns for codes 0, 1 and 3. The span bench forces the
+band that calibration lands for each setting and tunes it across the control
+range. Code 0 tunes 77.1 MHz above f(0.6 V) in band 9 and code 3 80.3 MHz in
+band 7 at ss_cold with IREF 5% high, and 67.7 and 68.3 MHz below it, less one
+band step, in bands 6 and 5 at ff_hot with 1.08 V and IREF 5% low (at least
+60 MHz). At tt code 2 calibrates to band 7 at 2.4452 GHz. The other codes
+were not calibrated at tt on the redrawn core. At the crossing of slow
+transistors with fast resistors (ss_cold_bcs) code 3 kept only 0.148 V of
+tail headroom on the first core, or 0.138 V with IREF 5% high, and this was
+not rerun on the redrawn core (`doc/crossings.rst`).
 
 With EN low the supply current reads 0.034 uA at tt and 0.47 uA at ff_hot,
-where leakage peaks (pdown bench, 710d0a0, first core). From EN rising to
-90% of the final amplitude in band 15 at 1.0 V takes 37 ns at tt and at most
-63 ns over the corners (ss_hot) on the first core.
+where leakage peaks (pdown bench). From EN rising to 90% of the final
+amplitude in band 15 at 1.0 V takes 34 ns at tt and at most 56 ns over the
+corners (ss_hot).
 
 ## Phase noise
 
@@ -186,88 +176,81 @@ agree within 0.4 dB.
 
 Calibration absorbs static errors, but what moves after it comes out of the
 band's margins. At tt, ISET code 2, band 8 and 0.6 V, carrier runs of the
-pnoise bench at the ends of each range give (extracted tank, at fd27e6f):
+pnoise bench give:
 
 | figure | value | runs |
 |---|---|---|
-| df/dVDD | -11.7 MHz/V (2.4218 GHz at 1.14 V, 2.4204 GHz at 1.26 V) | pnoise with `--at vdd=1.14` and `--at vdd=1.26` |
-| df/dIREF | +0.34 MHz per % (-2.8 MHz at IREF 5% low, +0.6 MHz at 5% high) | pnoise with `--at iref_tol=0.95` and `--at iref_tol=1.05` |
-| f at -40 and 85 C, tt process | 2.4127 and 2.4130 GHz | the bench's powered-up carrier runs at each temperature |
+| df/dVDD | -11.7 MHz/V (2.4218 GHz at 1.14 V, 2.4204 GHz at 1.26 V) | pnoise with `--at vdd=1.14` and `--at vdd=1.26`, at fd27e6f |
+| df/dIREF | +0.34 MHz per % (-2.8 MHz at IREF 5% low, +0.6 MHz at 5% high) | pnoise with `--at iref_tol=0.95` and `--at iref_tol=1.05`, at fd27e6f |
+| f at -40, 27 and 85 C | 2.4127, 2.4187 and 2.4130 GHz | the bench's carrier runs at each temperature, powered up from zero and read over 220 to 250 ns, in the run of `.ci/run` at 3a4ffee |
 
-The bench also runs the carrier at 27 C but prints only the two ends of the
-temperature range, and f peaks between them. The same bench's carriers at
-27 C read 2.4204 to 2.4218 GHz in the supply rows above, some 7 to 9 MHz
-above both ends, so the ends understate the drift over temperature, and we
-give no slope. The temperature runs power up from zero and the supply
-rows' carriers start from the operating point, both read over 220 to 250 ns,
-so the 7 to 9 MHz is a rough figure. The bench also prints df/dVDD and df/dIREF from its gains and
-the bias's DC transfers, but on this circuit its gains are not linear over
-the steps (see Phase noise), and those prints scatter from run to run, so we
-give the carrier figures.
+The bench prints only the two ends of the temperature range, but f peaks
+near 27 C, so the ends understate the drift. The 27 C figure was read from
+that run's waveform with the bench's own frequency measure. Over the whole
+range f moves 6.0 MHz, and no slope describes it. The bench also prints
+df/dVDD and df/dIREF from its gains and the bias's DC transfers, but on this
+circuit its gains are not linear over the steps (see Phase noise), and those
+prints scatter from run to run, so we give the carrier figures.
 
-At tt the calibrated band's edges lie some 36 MHz outside the channel range
-(2.3634 and 2.5157 GHz in the cal run at 5210cf1). That is about three times
-the 7 to 9 MHz that f moves over temperature plus the 2.8 MHz of the supply's
-whole range, so a part calibrated at any temperature and supply keeps its
-band over the ranges at tt. The drift over temperature was measured at tt
-only, and the other process corners must be measured before this is stated
-for them.
+At tt the calibrated band's edges lie 36.6 and 35.7 MHz outside the channel
+range (2.3634 and 2.5157 GHz in the run at 3a4ffee). Less the 6.0 MHz over
+temperature and the 2.8 MHz of the supply's whole range, at least 26 MHz is
+left, so a part calibrated at any temperature and supply keeps its band over
+the ranges at tt. The drift over temperature was measured at tt only, and the
+other process corners must be measured before this is stated for them.
 
 ## Results
 
-The core has been redrawn since the run of `.ci/run` on a clean clone of
-commit 710d0a0, whose `signoff run signoff/vco.toml` and `signoff run
-signoff/vco_tank.toml` both ended `SIGNOFF PASS`. On the redrawn core the
-closing run of `.ci/run` at 45dc423 passed every row of both, but
-`signoff/vco.toml` ended `SIGNOFF FAIL` on its planted tank fault, and only
-its phase noise is recorded here. The run of `.ci/run` on a clean clone of
-3a4ffee, whose circuits are those of 5210cf1, ended `SIGNOFF PASS` for both,
-and its figures are not yet recorded here. Cells marked (5210cf1) come from our runs
-of their rows on the redrawn core at that commit, whose circuits are those
-of the product (`doc/notes/core-low-frequency-noise.rst`). Every other cell of the tank's rows
-is the first core's, from the run at 710d0a0. The prescaler, logic and flow
-rows have no tank, and their circuits are the product's. "Extracted layout"
-means the drawn vco_tank extracted, with the coil model, and the tail, the
-rest switches and the prescaler as schematics with estimated wire loads.
+Every figure below comes from the run of `.ci/run` on a clean clone of
+commit 3a4ffee, on the redrawn core, whose `signoff run signoff/vco.toml` and
+`signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`. "Extracted
+layout" means the drawn vco_tank extracted, with the coil model, and the tail,
+the rest switches and the prescaler as schematics with estimated wire loads.
 "Schematic" means the prescaler bench, which has no tank. The typical column
 is tt, and the worst column is the worst of the five corners, or of the
 mismatch samples where the row has them.
 
 | figure | limit | typical | worst (where) | origin | bench |
 |---|---|---|---|---|---|
-| calibrated band, lowest frequency | at most 2.40 GHz | 2.3634 GHz (5210cf1) | 2.366 GHz (ff_hot) | extracted layout | cal |
-| calibrated band, highest frequency | at least 2.48 GHz | 2.5157 GHz (5210cf1) | 2.521 GHz (ss_cold) | extracted layout | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 5.2 MHz (5210cf1) | | extracted layout | cal |
+| calibrated band, lowest frequency | at most 2.40 GHz | 2.363 GHz | 2.373 GHz (ff_hot) | extracted layout | cal |
+| calibrated band, highest frequency | at least 2.48 GHz | 2.516 GHz | 2.509 GHz (ss_cold) | extracted layout | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 5.2 MHz | | extracted layout | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted layout | cal |
-| count window against measured frequency | at most 1 count | 0.69 (5210cf1) | 0.83 (tt) | extracted layout | cal |
-| tuning above f(0.6 V) | at least 60 MHz | 95.7 MHz (5210cf1) | 101 MHz (ss_cold) | extracted layout | cal |
-| tuning below f(0.6 V), less one step | at least 60 MHz | 96.6 MHz (5210cf1) | 94 MHz (ff_hot) | extracted layout | cal |
+| count window against measured frequency | at most 1 count | 0.69 | 0.90 (ff_hot) | extracted layout | cal |
+| tuning above f(0.6 V) | at least 60 MHz | 95.7 MHz | 89.1 MHz (ss_cold) | extracted layout | cal |
+| tuning below f(0.6 V), less one step | at least 60 MHz | 96.6 MHz | 86.5 MHz (ff_hot) | extracted layout | cal |
 | calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted layout | cal |
-| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.42 MHz (5210cf1) | 0.68 MHz (ss_cold with IREF 5% high, 5210cf1) | extracted layout | cal |
-| tank amplitude, peak differential | at least 0.4 V | 0.625 V (5210cf1) | 0.509 V (ss_hot) | extracted layout | amp |
-| start-up from a 1 mV kick, band 15 | at most 100 ns | 6.32 ns (5210cf1) | 10.7 ns (ss_hot, 5210cf1) | extracted layout | startup |
-| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9995 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
-| core and prescaler supply current | at most 6 mA at tt | 2.48 mA | | extracted layout | supply |
-| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.346 V (ff_cold, 5210cf1) | extracted layout | amp |
-| highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.501 GHz (5210cf1) | extracted layout | cal |
-| tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 80.9 MHz (5210cf1) | extracted layout | cal |
-| tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.459 V (5210cf1) | extracted layout | amp |
-| lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.3897 GHz (5210cf1) | extracted layout | cal |
-| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.568 GHz | extracted layout | cal |
-| tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 70.3 MHz (5210cf1) | extracted layout | cal |
-| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.642 V | extracted layout | amp |
-| start-up, ff_hot at 1.08 V | at most 100 ns |  | 6.5 ns | extracted layout | startup |
+| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.42 MHz | 0.42 MHz (tt) | extracted layout | cal |
+| tank amplitude, peak differential | at least 0.4 V | 0.625 V | 0.480 V (ss_hot) | extracted layout | amp |
+| start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 10.7 ns (ss_hot) | extracted layout | startup |
+| prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9993 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
+| core and prescaler supply current | at most 6 mA at tt | 2.44 mA | | extracted layout | supply |
+| largest device gate-drain or gate-source voltage | at most 1.5 V | 1.21 V | 1.35 V (ff_cold) | extracted layout | amp |
+| highest frequency, ss_cold with IREF 5% high | at least 2.48 GHz | | 2.501 GHz | extracted layout | cal |
+| tuning above f(0.6 V), ss_cold with IREF 5% high | at least 60 MHz | | 80.9 MHz | extracted layout | cal |
+| tank amplitude, ss_hot with IREF 5% low | at least 0.4 V | | 0.459 V | extracted layout | amp |
+| lowest frequency, ff_hot at 1.08 V, IREF 5% low | at most 2.40 GHz |  | 2.390 GHz | extracted layout | cal |
+| highest frequency, ff_hot at 1.08 V, IREF 5% low | at least 2.48 GHz |  | 2.556 GHz | extracted layout | cal |
+| tuning below f(0.6 V) less one step, ff_hot at 1.08 V, IREF 5% low | at least 60 MHz |  | 70.3 MHz | extracted layout | cal |
+| tank amplitude, ff_hot at 1.08 V | at least 0.4 V |  | 0.547 V | extracted layout | amp |
+| start-up, ff_hot at 1.08 V | at most 100 ns |  | 7.5 ns | extracted layout | startup |
 | prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
 | supply current with EN low | at most 1 uA at tt (own row) | 0.034 uA | 0.47 uA (ff_hot, printed) | extracted layout | pdown |
-| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 37 ns | 63 ns (ss_hot) | extracted layout | pdown |
-| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 6 to 9 | model, from the extracted tank | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.408% (band 0) | | model, from the extracted tank | modelfit |
+| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 34 ns | 56 ns (ss_hot) | extracted layout | pdown |
+| calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 4 to 8 | model, from the extracted tank | calmodel |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.426% (band 15) | | model, from the extracted tank | modelfit |
 | logic testbench, failed checks | 0 | 0 | | RTL | logic |
 | reset test, unknown outputs | 0 | 0 | | RTL | logic |
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
-| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.726 V | 0.509 V (ss_hot, 5210cf1) | extracted layout | tank |
-| phase noise at 1 MHz, whole estimate (stretch) | at most -110 dBc/Hz | -95.6 dBc/Hz (45dc423) | | extracted layout | pnoise |
+| tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.649 V | 0.509 V (ss_hot) | extracted layout | tank |
+| phase noise at 1 MHz, whole estimate (stretch) | at most -110 dBc/Hz | -95.6 dBc/Hz | | extracted layout | pnoise |
+
+At tt calibration lands band 7 at 2.445 GHz, and in the four mismatch
+samples band 6 at 2.469 to 2.475 GHz, within the landing range given under
+Operation. In the
+calibrated band at tt the cal bench's five control points, 0.2 V apart, read
+KVCO from 114 to 415 MHz/V on the transistors.
 
 ## From the model
 
@@ -277,11 +260,11 @@ extracted vco_tank at the same corner and sample: capacitance per bit and the
 varactor's large-signal curve from a sine drive at the oscillation amplitude,
 a swing term from two drive amplitudes, and the core's gm, current limit and
 loss from the operating point and both amplitudes. In all 16 bands at 0.6 V
-the model agrees with the extracted transistors within 0.408% at tt (worst in
-band 0, the modelfit run of `.ci/run` at 710d0a0, on the first core).
+the model agrees with the extracted transistors within 0.426% at tt (worst in
+band 15, the modelfit run of `.ci/run` at 3a4ffee, on the redrawn core).
 
-Every figure and plot of this section is the first core's, and none was
-rerun on the redrawn core. The figures below are from `make mismatch`
+Every other figure and plot of this section is the first core's, and none
+was rerun on the redrawn core. The figures below are from `make mismatch`
 (calmodel at tt, nominal and 20 fixed-seed mismatch samples), recorded in
 `doc/data/mismatch.csv` from a run at commit ad05d20 with the coil's temperature coefficient, IREF from a
 bandgap voltage over rppd and the 25-unit tail. All 21 runs settled in
@@ -307,7 +290,8 @@ within one band step of 2.44 GHz, as the search promises. The periods were
 read from each run's model waveform over its count windows. KVCO peaks near
 0.65 V, where the varactors turn from depletion to inversion. The model is
 fitted at 0.6 V, and near 0.2 and 1.0 V the shipped core's transistors tune
-well below this, so a loop must not be designed on the KVCO range above.
+well below this (see Results), so a loop must not be designed on the KVCO
+range above.
 
 ![Tuning curves of the 16 bands on the first core's model (ad05d20), with its extracted points (633d833)](vco_tuning.png)
 
@@ -324,10 +308,11 @@ well below this, so a loop must not be designed on the KVCO range above.
 TP and TN leave by the top edge on TopMetal2
 towards the coil, VS, VBP, VBV and VCTRL by the left edge towards vco_tail,
 and B0 to B3, VDD and VSS by the bottom edge. Both devices of each core pair
-own equal drain and source stripes, with a dummy gate at each row end. On the
-first tank the cell measured 38,038 um2 (at 11ae166) and the extracted wiring
-of TP and TN read 98.96 and 98.92 fF (`signoff extract signoff/vco_tank.toml
-vco_tank` at commit c160d21). Neither was read again on the redrawn tank.
+own equal drain and source stripes, with a dummy gate at each row end. The
+redrawn cell is 39,284 um2 (`signoff run signoff/vco_tank.toml` in the run of
+`.ci/run` at 3a4ffee). On the first tank the extracted wiring of TP and TN
+read 98.96 and 98.92 fF (`signoff extract signoff/vco_tank.toml vco_tank` at
+commit c160d21), and it was not read again on the redrawn tank.
 
 ## Notes
 
