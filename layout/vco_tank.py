@@ -39,6 +39,7 @@ GATE_STACK = (9.7, 11.7)   # pmos gate buses up to the coupling cap plates, |x|
 CORE_CAP_X = 16.5          # inner edge of xcc1 and xcc2
 CORE_RES_X = 3.0           # inner heads of xrb1 and xrb2
 CORE_RES_GAP = 1.5         # nmos tap to the gate resistors
+UPPER_TAP_GAP = 0.5        # nmos gate buses to the tap above them
 VAR_CAP_X = 5.5            # inner edge of xcv1 and xcv2
 VAR_ROW_GAP = 3.0          # varactor cap plate to its gate strip
 VAR_RES_X = 4.0            # inner heads of xrv1 and xrv2
@@ -300,6 +301,22 @@ def gate_ends(top, found, poly, left, right, y_activ, top_activ):
             rect(top, metal, x0, strap[1], x1, y1)
 
 
+def upper_tap(top, row):
+    """A second substrate tap above the nmos gate buses, tied to the middle dummy's source strap.
+
+    The tap below the sources leaves the top of the 24 um fingers 24.6 um away,
+    and LU.b keeps every part of N+Activ in PWell within 20 um of a tie. From
+    the two taps every part lies within 13.7 um of one. The strap runs on Metal1 up
+    the axis, between the gate contacts and under the Metal2 gate buses.
+    """
+    _, _, _, bus_top = row["gate_B"]
+    x_left, _, x_right, _ = row["tap"]
+    top_activ = bus_top - 2.2
+    y0 = bus_top + UPPER_TAP_GAP
+    place(top, pcell("ptap1", w=f"{x_right - x_left:.2f}u", l="0.78u"), x_left, y0)
+    rect(top, METAL1, -0.15, top_activ + 0.22, 0.15, y0 + 0.14)
+
+
 def mim(top, side, x_inner, y_top, right):
     """A square cap_cmim with its inner edge at |x| = x_inner: the MIM box."""
     x0 = x_inner if right else -x_inner - side
@@ -334,6 +351,7 @@ def draw(top):
                     {"TP": -strap_out - 0.3, "TN": strap_out + 0.3})
     ground = nmos["tap"]
     stack(top, 1, 3, -VSS_LINE / 2, ground[1] + 0.1, VSS_LINE / 2, ground[3] - 0.1)
+    upper_tap(top, nmos)
 
     # TP and TN straps on Metal3, stacked up to TopMetal2 between the rows
     middle = (pmos["tap"][1] + nmos["gate_B"][3]) / 2

@@ -309,6 +309,9 @@ TP and TN leave by the top edge on TopMetal2
 towards the coil, VS, VBP, VBV and VCTRL by the left edge towards vco_tail,
 and B0 to B3, VDD and VSS by the bottom edge. Both devices of each core pair
 own equal drain and source stripes, with a dummy gate at each row end. The
+NMOS pair's 24 um fingers have a substrate tap at both ends, tied to VSS
+through the middle dummy. The two taps are drawn 27.3 um apart, so every part
+of the active lies within 13.7 um of one, inside the 20 um of LU.b. The
 redrawn cell is 39,284 um2 (`signoff run signoff/vco_tank.toml` in the run of
 `.ci/run` at 3a4ffee). On the first tank the extracted wiring of TP and TN
 read 98.96 and 98.92 fF (`signoff extract signoff/vco_tank.toml vco_tank` at
