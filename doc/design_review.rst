@@ -137,7 +137,7 @@ prescaler as schematics with estimated wire loads.
        settle_us 2.55 us). In the run of ``.ci/run`` at 45dc423 the new
        patch was not caught by cal_settle, because the model refused the
        tank's flat C-V curve and the row gave no value. It now names
-       span_up_iset0, which caught it at 0.816 MHz in the run at 3a4ffee.
+       span_up_iset0, which caught it at 0 MHz in the run at d3461d2.
        A fault that moves the model stays open in signoff/pending.
    * - DR10
      - A model tank of the coil's 3.476 nH and the blocks' capacitance runs
@@ -329,8 +329,8 @@ prescaler as schematics with estimated wire loads.
        ``doc/notes/pnoise-step-dwell.rst``, ``doc/notes/isf-check.rst``
        (0.3 dB between the two white terms on the first core),
        ``tests/test_pnoise.py`` and ``tests/test_isf_check.py``, and the
-       stretch rows. At e7a5f51 the whole estimate reads -95.64 dBc/Hz at tt
-       against -111.87 for the core's term alone.
+       stretch rows. At d3461d2 the whole estimate reads -94.63 dBc/Hz at tt
+       against -111.88 for the core's term alone.
    * - DR21
      - The band's movement after calibration with supply, reference and
        temperature was not stated.

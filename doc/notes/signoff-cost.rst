@@ -135,3 +135,14 @@ a run). On
 the project's 2-core machines the same CPU time is some 75 to 95 minutes of
 wall, and two to three times that on a machine as slow as the one of the
 8158ffa run.
+
+The run of ``.ci/run`` on a clean clone of d3461d2, with an empty HOME on an
+8-core machine, ended ``SIGNOFF PASS`` on both configurations after 1:15:08
+of wall and 432 CPU-min (25,703 s user, 214 s system), from
+``/usr/bin/time``. On the same machine the speed check above, run beside one
+other cal run and a pnoise run, took 1,509 s of CPU at d3461d2 and 1,542 s
+at ce3f871, whose tank differs only in the NMOS row's upper substrate tap.
+Against the 473 to 654 s of the runs above, that machine is some 2.3 to 3.3
+times slower, and the benches' CPU time did not grow with the change. On 2
+cores of that speed the run would take some 3.6 hours, beyond CI's 120
+minutes.

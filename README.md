@@ -60,7 +60,7 @@ lumped model written by `coil/coil.py` from the spiral's geometry.
 
 ## Results
 
-The run of `.ci/run` on a clean clone of commit 3a4ffee ended `SIGNOFF PASS`
+The run of `.ci/run` on a clean clone of commit d3461d2 ended `SIGNOFF PASS`
 for both `signoff/vco.toml` and `signoff/vco_tank.toml`, and every row of
 both passed, with the phase noise's stretch goal reported as missed. The
 open items, the stretch among them, are listed in signoff/pending. The
@@ -76,7 +76,7 @@ run derives from the extracted tank at its own corner. The logic rows come
 from Icarus and the flow rows from the routed logic. The phase noise is an
 estimate, since ngspice has no periodic noise analysis: the core's Leeson
 term from .noise and the coil's Q, plus every bias path through the
-frequency's measured gain on that node. It reads -95.6 dBc/Hz at 1 MHz
+frequency's measured gain on that node. It reads -94.6 dBc/Hz at 1 MHz
 against the stretch goal of -110 dBc/Hz, because the bias is not yet
 filtered (DR18 in signoff/pending).
 
@@ -190,7 +190,10 @@ the product-code tests, and signs off `signoff/vco_tank.toml` and
 to 33 minutes of wall and 149 to 185 CPU-minutes (at commits 7b079f4 and
 d362361, the same benches), and 26.3 minutes and 153.5 CPU-minutes at
 3a4ffee, so a 2-core machine needs some 75 to 95 minutes
-(`doc/notes/signoff-cost.rst` has each bench's share).
+(`doc/notes/signoff-cost.rst` has each bench's share). At d3461d2 it took
+75.1 minutes and 432 CPU-minutes on an 8-core machine some 2.3 to 3.3 times slower
+by the note's speed check, and on 2 cores of that speed it would need some
+3.6 hours, beyond CI's 120 minutes.
 Longer runs are make targets of their own, which CI does
 not run: `make crossings` for the crossings of the specification's ranges,
 `make datasheet-data` for the model's mismatch sweep and the datasheet's

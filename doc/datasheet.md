@@ -81,7 +81,7 @@ worse of these landings.
 ## Modes
 
 The figures below come from the run of `.ci/run` on a clean clone of commit
-3a4ffee (extracted tank), which ended `SIGNOFF PASS`. The amplitude and
+d3461d2 (extracted tank), which ended `SIGNOFF PASS`. The amplitude and
 wake-up of codes 0, 1 and 3 are from the pdown bench, in band 15 at 1.0 V,
 the case of least amplitude in the amp bench at every corner, and code 2's
 from the amp and pdown rows. The tail headroom is the amp bench's least over
@@ -92,9 +92,9 @@ core's power as the supply times the tail's nominal current.
 | ISET | tail | supply current at tt | amplitude, ss_hot, IREF 5% low | wake-up, ss_hot, IREF 5% low | largest device voltage, ff_cold | tail headroom, ss_cold | phase noise at 1 MHz, tt (estimate) | figure of merit |
 |---|---|---|---|---|---|---|---|---|
 | 0 | 22 units, 1.10 mA | 2.28 mA | 0.404 V | 57.6 ns | 1.340 V | 0.283 V | -95.1 dBc/Hz | 161.7 dB |
-| 1 | 24 units, 1.20 mA | 2.39 mA | 0.443 V | 55.7 ns | 1.344 V | 0.268 V | -95.8 dBc/Hz | 161.9 dB |
-| 2 (default) | 25 units, 1.25 mA | 2.44 mA | 0.459 V (amp, bands 0 and 15) | 55.7 ns (IREF nominal) | 1.346 V (amp) | 0.260 V | -95.6 dBc/Hz | 161.6 dB |
-| 3 | 29 units, 1.45 mA | 2.64 mA | 0.522 V | 59.0 ns | 1.349 V | 0.216 V (IREF 5% high) | -95.9 dBc/Hz | 161.1 dB |
+| 1 | 24 units, 1.20 mA | 2.39 mA | 0.443 V | 55.7 ns | 1.344 V | 0.268 V | -95.2 dBc/Hz | 161.4 dB |
+| 2 (default) | 25 units, 1.25 mA | 2.44 mA | 0.459 V (amp, bands 0 and 15) | 55.5 ns (IREF nominal) | 1.346 V (amp) | 0.260 V | -94.6 dBc/Hz | 160.6 dB |
+| 3 | 29 units, 1.45 mA | 2.64 mA | 0.522 V | 59.0 ns | 1.349 V | 0.216 V (IREF 5% high) | -95.5 dBc/Hz | 160.7 dB |
 
 Code 0 was chosen on the first core as the least tail that keeps 0.4 V at
 ss_hot with IREF 5% low (21 units read 0.393 V), and on the redrawn core it
@@ -104,17 +104,17 @@ is only 3.9% low at ss_hot. With IREF exactly 5% low, code 0 keeps 0.4 V only
 with VCTRL driven as the pin table asks. Code 3 stops where the tail keeps
 some 0.19 V at ss_cold, about the knee of its output conductance. The whole
 estimate barely moves with the setting, because the unfiltered bias sets it
-in every code. Code 1 has the best figure of merit by 0.2 dB, which is within
+in every code. Code 0 has the best figure of merit by 0.3 dB, which is within
 the estimate's uncertainty (see Phase noise). The stretch goal of
 -110 dBc/Hz is missed in every setting.
 
 At ss_cold with IREF 5% high, where the gate line is slowest, the wake-up
 takes 42.0, 44.3 and 50.4 ns for codes 0, 1 and 3. The span bench forces the
 band that calibration lands for each setting and tunes it across the control
-range. Code 0 tunes 77.1 MHz above f(0.6 V) in band 9 and code 3 80.3 MHz in
-band 7 at ss_cold with IREF 5% high, and 67.7 and 68.3 MHz below it, less one
+range. Code 0 tunes 77.2 MHz above f(0.6 V) in band 9 and code 3 80.5 MHz in
+band 7 at ss_cold with IREF 5% high, and 67.8 and 68.4 MHz below it, less one
 band step, in bands 6 and 5 at ff_hot with 1.08 V and IREF 5% low (at least
-60 MHz). At tt code 2 calibrates to band 7 at 2.4452 GHz. The other codes
+60 MHz). At tt code 2 calibrates to band 7 at 2.4451 GHz. The other codes
 were not calibrated at tt on the redrawn core. At the crossing of slow
 transistors with fast resistors (ss_cold_bcs) code 3 kept only 0.148 V of
 tail headroom on the first core, or 0.138 V with IREF 5% high, and this was
@@ -122,7 +122,7 @@ not rerun on the redrawn core (`doc/crossings.rst`).
 
 With EN low the supply current reads 0.034 uA at tt and 0.47 uA at ff_hot,
 where leakage peaks (pdown bench). From EN rising to 90% of the final
-amplitude in band 15 at 1.0 V takes 34 ns at tt and at most 56 ns over the
+amplitude in band 15 at 1.0 V takes 34 ns at tt and at most 55 ns over the
 corners (ss_hot).
 
 ## Phase noise
@@ -140,28 +140,29 @@ reaches the tank by two paths (the gate line feeds VBV, VBP and the tail)
 counts once with its signs (`doc/notes/phase-noise-estimate.rst`).
 
 At tt, ISET code 2, band 8 and 0.6 V (pnoise, extracted tank, `signoff sim
-signoff/vco.toml pnoise --corner tt` at e7a5f51, whose circuits and bench are
-those of 45dc423):
+signoff/vco.toml pnoise --corner tt --samples 0 --at vdd=1.2 --at iref_tol=1
+--at iset=2` at d3461d2, whose figures equal those of the pnoise run at tt in
+the run of `.ci/run` there):
 
 | term at 1 MHz | gain | density at 1 MHz | L(1 MHz) |
 |---|---|---|---|
-| core, Leeson (F 6.77, 1/f corner 2.35 MHz, coil Q 9.97) | | | -111.87 dBc/Hz |
-| VBV at the tank | 319 MHz/V | 68.4 nV/rtHz | -96.23 dBc/Hz |
-| VBP at the tank | 259 MHz/V | 74.2 nV/rtHz | -97.33 dBc/Hz |
-| tail current | -118 MHz/mA | 205 pA/rtHz | -95.37 dBc/Hz |
-| IREF (the reference's own rppd) | | 1.18 pA/rtHz | -120.58 dBc/Hz |
-| every bias source, summed with signs | | | -95.75 dBc/Hz |
-| whole estimate | | | -95.64 dBc/Hz |
+| core, Leeson (F 6.77, 1/f corner 2.35 MHz, coil Q 9.97) | | | -111.88 dBc/Hz |
+| VBV at the tank | 368 MHz/V | 68.4 nV/rtHz | -95.00 dBc/Hz |
+| VBP at the tank | 278 MHz/V | 74.2 nV/rtHz | -96.71 dBc/Hz |
+| tail current | -119 MHz/mA | 205 pA/rtHz | -95.25 dBc/Hz |
+| IREF (the reference's own rppd) | | 1.18 pA/rtHz | -118.41 dBc/Hz |
+| every bias source, summed with signs | | | -94.72 dBc/Hz |
+| whole estimate | | | -94.63 dBc/Hz |
 
 On this circuit the frequency answers the two directions of a bias step
-unequally, and with 200 ns holds in place of 60 ns the whole estimate reads
--98.27 dBc/Hz, so the figure is uncertain by some 3 dB
-(`doc/notes/pnoise-step-dwell.rst`). The VBV and VBP lines count the noise at
+unequally. In the runs of `doc/notes/pnoise-step-dwell.rst`, 200 ns holds in
+place of 60 ns moved the whole estimate from -95.64 to -98.27 dBc/Hz, so the
+figure is uncertain by some 3 dB. The VBV and VBP lines count the noise at
 the tank's pins. The sum also counts
 the varactor and PMOS gate resistors inside the tank. Most of the bias noise
-comes from the VBP leg (60%), the reference diode (18%) and the VBV leg (11%)
+comes from the VBP leg (53%), the reference diode (23%) and the VBV leg (12%)
 of vco_tail, whose gate line is filtered at 6 MHz only. A filtered bias that
-reads -109.44 dBc/Hz on the same core is described in
+read -109.44 dBc/Hz in its runs is described in
 `doc/notes/quiet-bias-not-adopted.rst` and is not yet in the product. The
 specification's stretch of -110 dBc/Hz is not met.
 
@@ -182,18 +183,18 @@ pnoise bench give:
 |---|---|---|
 | df/dVDD | -11.7 MHz/V (2.4218 GHz at 1.14 V, 2.4204 GHz at 1.26 V) | pnoise with `--at vdd=1.14` and `--at vdd=1.26`, at fd27e6f |
 | df/dIREF | +0.34 MHz per % (-2.8 MHz at IREF 5% low, +0.6 MHz at 5% high) | pnoise with `--at iref_tol=0.95` and `--at iref_tol=1.05`, at fd27e6f |
-| f at -40, 27 and 85 C | 2.4127, 2.4187 and 2.4130 GHz | the bench's carrier runs at each temperature, powered up from zero and read over 220 to 250 ns, in the run of `.ci/run` at 3a4ffee |
+| f at -40, 27 and 85 C | 2.4126, 2.4187 and 2.4130 GHz | the bench's carrier runs at each temperature, powered up from zero and read over 220 to 250 ns, in the run of `.ci/run` at d3461d2 |
 
 The bench prints only the two ends of the temperature range, but f peaks
 near 27 C, so the ends understate the drift. The 27 C figure was read from
 that run's waveform with the bench's own frequency measure. Over the whole
-range f moves 6.0 MHz, and no slope describes it. The bench also prints
+range f moves 6.1 MHz, and no slope describes it. The bench also prints
 df/dVDD and df/dIREF from its gains and the bias's DC transfers, but on this
 circuit its gains are not linear over the steps (see Phase noise), and those
 prints scatter from run to run, so we give the carrier figures.
 
 At tt the calibrated band's edges lie 36.6 and 35.7 MHz outside the channel
-range (2.3634 and 2.5157 GHz in the run at 3a4ffee). Less the 6.0 MHz over
+range (2.3634 and 2.5157 GHz in the run at d3461d2). Less the 6.1 MHz over
 temperature and the 2.8 MHz of the supply's whole range, at least 26 MHz is
 left, so a part calibrated at any temperature and supply keeps its band over
 the ranges at tt. The drift over temperature was measured at tt only, and the
@@ -202,7 +203,7 @@ other process corners must be measured before this is stated for them.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 3a4ffee, on the redrawn core, whose `signoff run signoff/vco.toml` and
+commit d3461d2, on the redrawn core, whose `signoff run signoff/vco.toml` and
 `signoff run signoff/vco_tank.toml` both ended `SIGNOFF PASS`. "Extracted
 layout" means the drawn vco_tank extracted, with the coil model, and the tail,
 the rest switches and the prescaler as schematics with estimated wire loads.
@@ -214,13 +215,13 @@ mismatch samples where the row has them.
 |---|---|---|---|---|---|
 | calibrated band, lowest frequency | at most 2.40 GHz | 2.363 GHz | 2.373 GHz (ff_hot) | extracted layout | cal |
 | calibrated band, highest frequency | at least 2.48 GHz | 2.516 GHz | 2.509 GHz (ss_cold) | extracted layout | cal |
-| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 5.2 MHz | | extracted layout | cal |
+| f(0.6 V) from 2.44 GHz after calibration | at most 50 MHz at tt | 5.1 MHz | | extracted layout | cal |
 | calibration done with a stable code | 1 | 1 | 1 (every corner and sample) | extracted layout | cal |
 | count window against measured frequency | at most 1 count | 0.69 | 0.90 (ff_hot) | extracted layout | cal |
 | tuning above f(0.6 V) | at least 60 MHz | 95.7 MHz | 89.1 MHz (ss_cold) | extracted layout | cal |
 | tuning below f(0.6 V), less one step | at least 60 MHz | 96.6 MHz | 86.5 MHz (ff_hot) | extracted layout | cal |
 | calibration fault flag | 0 | 0 | 0 (every corner and sample) | extracted layout | cal |
-| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.42 MHz | 0.42 MHz (tt) | extracted layout | cal |
+| first count window against a reading after done | at most 2 MHz at tt and ss_cold | 0.45 MHz | 0.45 MHz (tt) | extracted layout | cal |
 | tank amplitude, peak differential | at least 0.4 V | 0.625 V | 0.480 V (ss_hot) | extracted layout | amp |
 | start-up from a 1 mV kick, band 15 | at most 100 ns | 6.3 ns | 10.7 ns (ss_hot) | extracted layout | startup |
 | prescaler divide ratio, 2.0 to 3.0 GHz | 7.99 to 8.01 | 7.9993 | 7.9965 (ss_cold, 2.5 GHz) | schematic | presc |
@@ -236,21 +237,21 @@ mismatch samples where the row has them.
 | start-up, ff_hot at 1.08 V | at most 100 ns |  | 7.5 ns | extracted layout | startup |
 | prescaler divide ratio, ff_hot at 1.08 V | 7.99 to 8.01 |  | 7.9998 | schematic | presc |
 | supply current with EN low | at most 1 uA at tt (own row) | 0.034 uA | 0.47 uA (ff_hot, printed) | extracted layout | pdown |
-| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 34 ns | 56 ns (ss_hot) | extracted layout | pdown |
+| wake-up from EN to 90% of amplitude, band 15 at 1.0 V | at most 100 ns (own row) | 34 ns | 55 ns (ss_hot) | extracted layout | pdown |
 | calibration time from cal_en, model with the logic | at most 2.5 us | 2.170 us | 2.170 us (every corner), bands 4 to 8 | model, from the extracted tank | calmodel |
-| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.426% (band 15) | | model, from the extracted tank | modelfit |
+| model against transistors, worst of 16 bands at 0.6 V | at most 1% at tt | 0.424% (band 15) | | model, from the extracted tank | modelfit |
 | logic testbench, failed checks | 0 | 0 | | RTL | logic |
 | reset test, unknown outputs | 0 | 0 | | RTL | logic |
 | OpenROAD flow, routing, antenna, DRV and DRC violations | 0 | 0 | | routed | flow |
 | worst setup or hold slack, slow and fast corners, 5% derate | at least 0 ns | | 0.299 ns (slow), 0.097 ns (fast) | routed | flow |
 | tank alone, amplitude in band 15 at 0.6 V (vco_tank.toml) | at least 0.4 V | 0.649 V | 0.509 V (ss_hot) | extracted layout | tank |
-| phase noise at 1 MHz, whole estimate (stretch) | at most -110 dBc/Hz | -95.6 dBc/Hz | | extracted layout | pnoise |
+| phase noise at 1 MHz, whole estimate (stretch) | at most -110 dBc/Hz | -94.6 dBc/Hz | | extracted layout | pnoise |
 
 At tt calibration lands band 7 at 2.445 GHz, and in the four mismatch
 samples band 6 at 2.469 to 2.475 GHz, within the landing range given under
 Operation. In the
 calibrated band at tt the cal bench's five control points, 0.2 V apart, read
-KVCO from 114 to 415 MHz/V on the transistors.
+KVCO from 113 to 415 MHz/V on the transistors.
 
 ## From the model
 
@@ -260,8 +261,8 @@ extracted vco_tank at the same corner and sample: capacitance per bit and the
 varactor's large-signal curve from a sine drive at the oscillation amplitude,
 a swing term from two drive amplitudes, and the core's gm, current limit and
 loss from the operating point and both amplitudes. In all 16 bands at 0.6 V
-the model agrees with the extracted transistors within 0.426% at tt (worst in
-band 15, the modelfit run of `.ci/run` at 3a4ffee, on the redrawn core).
+the model agrees with the extracted transistors within 0.424% at tt (worst in
+band 15, the modelfit run of `.ci/run` at d3461d2, on the redrawn core).
 
 Every other figure and plot of this section is the first core's, and none
 was rerun on the redrawn core. The figures below are from `make mismatch`
@@ -313,7 +314,7 @@ NMOS pair's 24 um fingers have a substrate tap at both ends, tied to VSS
 through the middle dummy. The two taps are drawn 27.3 um apart, so every part
 of the active lies within 13.7 um of one, inside the 20 um of LU.b. The
 redrawn cell is 39,284 um2 (`signoff run signoff/vco_tank.toml` in the run of
-`.ci/run` at 3a4ffee). On the first tank the extracted wiring of TP and TN
+`.ci/run` at d3461d2). On the first tank the extracted wiring of TP and TN
 read 98.96 and 98.92 fF (`signoff extract signoff/vco_tank.toml vco_tank` at
 commit c160d21), and it was not read again on the redrawn tank.
 
