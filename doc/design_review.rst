@@ -373,6 +373,16 @@ prescaler as schematics with estimated wire loads.
      - Pins give the sink's 0.41 V floor and VCTRL's drive. Figures name
        their core and run.
      - Datasheet's Pins and Results.
+   * - DR23
+     - The core's NMOS row had its only substrate tap below its 24 um
+       fingers, so their top 4.6 um lay over 20 um from a tie (LU.b). The
+       kit's deck, which signoff runs, passed it.
+     - serious
+     - A second tap above the gate buses, strapped to VSS through the middle
+       dummy: every part within 13.7 um of a tie.
+     - ``doc/notes/core-nmos-upper-tap.rst``. The kit's run_drc.py in full
+       and a scratch reading of the rule, both run outside CI at d3461d2; no
+       committed check catches this form of the rule.
 
 SR1 came from a second reading of the plan, after the first review's fixes.
 DR7 to DR11 came from a review of the drawn-tank and model plans after the
@@ -380,4 +390,5 @@ first landing, and DR12 to DR17 from a review of the signed-off VCO, whose
 cases were checked against the files and, where a row says so, by a run of
 the landed benches with one change. MD1 to MD3 were met while building the
 power-down and the tail setting. DR18 to DR21 came from a review of the
-landed modes. DR18 stands open in signoff/pending.
+landed modes. DR18 stands open in signoff/pending. DR23 came from a
+reading of the drawn tank against the kit's latch-up rule.

@@ -301,17 +301,19 @@ def gate_ends(top, found, poly, left, right, y_activ, top_activ):
             rect(top, metal, x0, strap[1], x1, y1)
 
 
-def upper_tap(top, row):
+def upper_tap(top, row, top_activ):
     """A second substrate tap above the nmos gate buses, tied to the middle dummy's source strap.
 
     The tap below the sources leaves the top of the 24 um fingers 24.6 um away,
     and LU.b keeps every part of N+Activ in PWell within 20 um of a tie. From
-    the two taps every part lies within 13.7 um of one. The strap runs on Metal1 up
-    the axis, between the gate contacts and under the Metal2 gate buses.
+    the two taps every part lies within 13.7 um of one. The strap runs on
+    Metal1 up the axis, between the gate contacts and under the Metal2 gate
+    buses, from the tie of the dummy at the row's centre.
     """
+    pattern = NMOS["fingers"]
+    assert len(pattern) % 2 and pattern[len(pattern) // 2] == "-", "nmos: the strap needs a dummy at the centre"
     _, _, _, bus_top = row["gate_B"]
     x_left, _, x_right, _ = row["tap"]
-    top_activ = bus_top - 2.2
     y0 = bus_top + UPPER_TAP_GAP
     place(top, pcell("ptap1", w=f"{x_right - x_left:.2f}u", l="0.78u"), x_left, y0)
     rect(top, METAL1, -0.15, top_activ + 0.22, 0.15, y0 + 0.14)
@@ -351,7 +353,7 @@ def draw(top):
                     {"TP": -strap_out - 0.3, "TN": strap_out + 0.3})
     ground = nmos["tap"]
     stack(top, 1, 3, -VSS_LINE / 2, ground[1] + 0.1, VSS_LINE / 2, ground[3] - 0.1)
-    upper_tap(top, nmos)
+    upper_tap(top, nmos, y_nmos + NMOS["finger"])
 
     # TP and TN straps on Metal3, stacked up to TopMetal2 between the rows
     middle = (pmos["tap"][1] + nmos["gate_B"][3]) / 2
